@@ -2,6 +2,7 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 NGSPICE ?= ngspice
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
 RTL_BUILD := build/rtl
 RTL := rtl/dwa.sv
@@ -29,11 +30,22 @@ logic-cosim: $(RTL_BUILD)/dwa_cosim.vvp
 	timeout 120 $(NGSPICE) -b tests/cases/dwa_cosim.cir > $(RTL_BUILD)/dwa_cosim.log 2>&1
 	$(PYTHON) tests/cases/dwa_cosim_check.py $(RTL_BUILD)/dwa_cosim.dat
 
+# layouts, drawn by klayout.db scripts
+LAYOUTS := build/layout/ota1.gds build/layout/dac.gds
+
+.PHONY: layout
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.py
+	@mkdir -p build/layout
+	$(PYTHON_EXE) $< $@
+
 # modulator runs and sign-off
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TONE_RUN := build/signoff/ludem/spec/modulator_sine/tt/tone.txt
 
-.PHONY: setup sim test unit signoff switches comparator plots
+.PHONY: setup sim test unit signoff switches comparator noise plots crossings offsets
 
 setup:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
@@ -44,7 +56,7 @@ sim: setup logic
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup logic
+signoff: setup logic layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "pending:"
 	@cat signoff/pending
@@ -53,11 +65,38 @@ test: logic logic-cosim signoff unit
 
 # recorded runs outside CI
 switches:
-	@for corner in tt ss_hot ss_cold ff_cold; do signoff sim signoff/ludem.toml switches --corner $$corner; done
+	@for corner in tt ss_hot ss_cold ff_cold; do signoff sim signoff/ludem.toml switches --corner $$corner --schematic; done
 
 comparator:
 	signoff sim signoff/ludem.toml comparator --corner tt --samples 30
 
-plots:
+noise: layout
+	signoff sim signoff/ludem.toml noise --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out build/noise
+
+plots: layout
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) benches/plot_tone.py $(TONE_RUN) doc/tone_codes.png
+	$(PYTHON_EXE) layout/plot.py build/layout/ota1.gds doc/ota1_layout.png
+	$(PYTHON_EXE) layout/plot.py build/layout/dac.gds doc/dac_layout.png
+
+offsets: logic
+	signoff sim signoff/ludem.toml offset --corner tt --samples 5 -j 5 --out build/offsets
+
+# one run of each block's shortest bench at the crossings of the specified ranges
+CROSSINGS := ss_cold_rc_low ff_hot_low_supply ff_cold_rc_high tt_vdda_low tt_vddd_low
+CROSSING_BENCHES := settling loop1 loop2 startup
+
+# A bench that misses does not stop the others, and make fails at the end.
+# The comparator deck has no VDDA, and signoff refuses a deck that ignores a vdd that
+# differs between the corners of one run, so it runs one crossing at a time.
+# switches probes nets inside the dac, which only its schematic has.
+crossings:
+	@status=0; corners=$$(echo $(CROSSINGS) | tr ' ' ,); \
+	for bench in $(CROSSING_BENCHES); do \
+		signoff sim benches/crossings.toml $$bench --corner $$corners -j 4 --out build/crossings/$$bench || status=1; \
+	done; \
+	for corner in $(CROSSINGS); do \
+		signoff sim benches/crossings.toml comparator --corner $$corner --out build/crossings/comparator/$$corner || status=1; \
+	done; \
+	signoff sim benches/crossings.toml switches --corner $$corners -j 4 --schematic --out build/crossings/switches || status=1; \
+	exit $$status

@@ -1,11 +1,22 @@
+* leaf cells, for configurations that supply only the drawn one
+.include ../circuit/clocks.spice
+.include ../circuit/bias.spice
+.include ../circuit/dac.spice
+.include ../circuit/int1_caps.spice
+.include ../circuit/ota1.spice
+.include ../circuit/int2_net.spice
+.include ../circuit/ota2.spice
+.include ../circuit/ladder.spice
+.include ../circuit/comparator.spice
+
 * supplies
-vdda vdda 0 {vdd}
+vdda vdda 0 dc {vdd} ac 0
 vddd vddd 0 {vddd}
 
 * references and common mode through 50 Ohm
-vrefp_source vrefp_s 0 1.3
+vrefp_source vrefp_s 0 dc 1.3 ac 0
 rrefp vrefp_s vrefp 50
-vrefn_source vrefn_s 0 0.5
+vrefn_source vrefn_s 0 dc 0.5 ac 0
 rrefn vrefn_s vrefn 50
 vcm_source vcm_s 0 0.9
 rvcm vcm_s vcm 50
@@ -16,18 +27,16 @@ rinp vinp_s vinp 1k
 vinn_source vinn_s 0 0.9
 rinn vinn_s vinn 1k
 
-* phases through 100 Ohm
-* The dc value of each source is its integrating-phase (phi2) level, which .op and .ac use.
-* The pulses only run the short transient that settles the common-mode feedback.
-vphi1 p1_s 0 dc 0 pulse(0 {vddd} 0 1n 1n 56n 125n)
-vphi1b p1b_s 0 dc {vddd} pulse({vddd} 0 0 1n 1n 56n 125n)
-vphi1e p1e_s 0 dc 0 pulse(0 {vddd} 0 1n 1n 54n 125n)
-vphi1eb p1eb_s 0 dc {vddd} pulse({vddd} 0 0 1n 1n 54n 125n)
-vphi2 p2_s 0 dc {vddd} pulse(0 {vddd} 62.5n 1n 1n 56n 125n)
-vphi2b p2b_s 0 dc 0 pulse({vddd} 0 62.5n 1n 1n 56n 125n)
-vphi2e p2e_s 0 dc {vddd} pulse(0 {vddd} 62.5n 1n 1n 54n 125n)
-vphi2eb p2eb_s 0 dc 0 pulse({vddd} 0 62.5n 1n 1n 54n 125n)
-vlatch latch_s 0 dc 0 pulse({vddd} 0 62.5n 1n 1n 54n 125n)
+* phases through 100 Ohm, held at their integrating-phase (phi2) levels
+vphi1 p1_s 0 0
+vphi1b p1b_s 0 {vddd}
+vphi1e p1e_s 0 0
+vphi1eb p1eb_s 0 {vddd}
+vphi2 p2_s 0 {vddd}
+vphi2b p2b_s 0 0
+vphi2e p2e_s 0 {vddd}
+vphi2eb p2eb_s 0 0
+vlatch latch_s 0 0
 rphi1 p1_s p1 100
 rphi1b p1b_s p1_b 100
 rphi1e p1e_s p1e 100
@@ -38,21 +47,21 @@ rphi2e p2e_s p2e 100
 rphi2eb p2eb_s p2e_b 100
 rlatch latch_s latch 100
 
-* dac bits, all ones in the ac runs, +7 and -7 in turn during the transient
-vbits bits_s 0 dc {vddd} pulse(0 {vddd} 5n 1n 1n 124n 250n)
+* every dac bit set
+vbits bits_s 0 {vddd}
 rbits bits_s bits 100
 
 * bias
-xbias vbp vbpc vbnc vbn vdda 0 bias
+xbias vbp vbpc1 vbpc2 vbnc vbn vdda 0 bias
 
 * first integrator
 xdac vinp vinn vrefp vrefn sum1p sum1n bits bits bits bits bits bits bits p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b vddd 0 dac
 xci1 sum1p i1p sum1n i1n int1_caps
-xota1 g1p g1n i1n i1p vcm vbp vbpc vbnc vbn p1 p1_b p2 p2_b vdda vddd 0 ota1
+xota1 g1p g1n i1n i1p cmfb1 cmfbgate1 vcm vbp vbpc1 vbnc vbn p1 p1_b p2 p2_b vdda 0 ota1
 
 * second integrator and quantizer load
 xint2 i1p i1n sum2p sum2n qp qn vcm vrefn p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b vddd 0 int2_net
-xota2 g2p g2n qn qp vcm vbp vbpc vbnc vbn p1 p1_b p2 p2_b vdda vddd 0 ota2
+xota2 g2p g2n qn qp cmfb2 cmfbgate2 vcm vbp vbpc2 vbnc vbn p1 p1_b p2 p2_b vdda 0 ota2
 xladder vrefp vrefn t8 t10 t12 t14 t16 t18 t20 0 ladder
 xcompare0 qp qn t8 t20 latch raw0 vddd 0 comparator
 xcompare1 qp qn t10 t18 latch raw1 vddd 0 comparator
@@ -69,7 +78,7 @@ cwire_qp qp 0 40f
 cwire_qn qn 0 40f
 
 * bench-only dc paths, poles near 60 Hz
-* The 0.4 V sources hold the summing nodes at 0.5 V below outputs at 0.9 V.
+* The series sources start at 0.4 V, for summing nodes at 0.5 V below outputs at 0.9 V.
 rdc1p i1p dc1p 1g
 vdc1p dc1p sum1p 0.4
 rdc1n i1n dc1n 1g
@@ -79,6 +88,6 @@ vdc2p dc2p sum2p 0.4
 rdc2n qn dc2n 1g
 vdc2n dc2n sum2n 0.4
 vcmfb1 cmfb1_s 0 0.85
-rcmfb1 cmfb1_s xota1.cmfb 1g
+rcmfb1 cmfb1_s cmfb1 1g
 vcmfb2 cmfb2_s 0 0.85
-rcmfb2 cmfb2_s xota2.cmfb 1g
+rcmfb2 cmfb2_s cmfb2 1g

@@ -18,6 +18,8 @@ TIME_STEP = "2n"
 SETTLE = 16
 CYCLES = 80
 KIT_LIBRARY = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+INTEGRATOR = ("v(xdut.i1p)", "v(xdut.i1n)")
+C1_RANGE = (0.4, 0.65)
 
 
 def top_level(folder):
@@ -31,19 +33,20 @@ def top_level(folder):
     return re.sub(r"\$ROOT/build/rtl/dwa_cosim\.vvp", "./dwa_cosim.vvp", text)
 
 
-def deck(folder, models, cycles, vin_dc, vin_amplitude, vin_hz):
+def deck(folder, models, cycles, vin_dc, vin_amplitude, vin_hz, probes=()):
     lines = ["modulator run", *models]
     lines += [f".param vin_dc={vin_dc} vin_amplitude={vin_amplitude} vin_hz={vin_hz}"]
     lines += [top_level(folder), (ROOT / "benches" / "modulator_rig.spice").read_text()]
     stop = cycles * record.PERIOD + 60e-9
+    saved = " ".join(["v(code0) v(code1) v(code2) v(vinp) v(vinn)", *probes])
     lines += [
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(code0) v(code1) v(code2) v(vinp) v(vinn)",
+        f"save {saved}",
         f"tran {TIME_STEP} {stop:.4g}",
-        "wrdata codes.txt v(code0) v(code1) v(code2) v(vinp) v(vinn)",
+        f"wrdata codes.txt {saved}",
         ".endc",
         ".end",
     ]
@@ -69,6 +72,58 @@ def mean_code_error(table, vin_dc, vddd, settle, count):
     codes = record.codes_at(table, np.arange(settle, settle + count), vddd)
     mean = float(np.mean((2.0 * codes - 7) / 7))
     return mean, 100.0 * abs(mean - vin_dc)
+
+
+def fit_integrator(levels, i1):
+    levels = np.asarray(levels, dtype=float)
+    i1 = np.asarray(i1, dtype=float)
+    if len(levels) < 16 or len(i1) != len(levels) + 1:
+        raise ValueError(f"{len(levels)} codes and {len(i1)} integrator samples are too few to fit")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(i1))):
+        raise ValueError("the record holds values that are not numbers")
+    if np.ptp(levels) == 0:
+        raise ValueError("the codes stay on one level, so the integrator gain cannot be fitted")
+
+    # steps of I1 against the fed-back level, I1[n+1] - I1[n] = c1 (X - Y[n])
+    steps = np.diff(i1)
+    design = np.column_stack([levels, np.ones_like(levels)])
+    solution = np.linalg.lstsq(design, steps, rcond=None)[0]
+    c1 = -solution[0]
+    if not C1_RANGE[0] < c1 < C1_RANGE[1]:
+        raise ValueError(f"fitted c1 = {c1:.4f} is outside {C1_RANGE[0]} to {C1_RANGE[1]}")
+
+    # A code read in the wrong cycle leaves residuals of a whole level step.
+    residual = np.sqrt(np.mean((steps - design @ solution) ** 2))
+    level_step = c1 * 2 * record.FULL_SCALE / 7
+    if residual > 0.1 * level_step:
+        raise ValueError(f"I1 steps miss the fit by {1e3 * residual:.2f} mV rms")
+    return solution[1] / c1, c1
+
+
+def offset_from(table, vddd, settle, count):
+    if settle < 1:
+        raise ValueError("the window needs I1 from the cycle before it")
+    levels = (2.0 * record.codes_at(table, np.arange(settle, settle + count), vddd) - 7) / 7
+    i1 = record.integrator_at(table, np.arange(settle - 1, settle + count))
+    offset, c1 = fit_integrator(record.FULL_SCALE * levels, i1)
+    return float(np.mean(levels)), float(offset), float(c1)
+
+
+def offset_bench():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vddd = float(os.environ["SIGNOFF_VDDD"])
+    models = [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+    try:
+        table, seconds = simulate(deck(folder, models, CYCLES, 0, 0, 1e3, INTEGRATOR))
+        mean, offset, c1 = offset_from(table, vddd, SETTLE, CYCLES - SETTLE)
+    except ValueError as error:
+        raise SystemExit(f"no offset from {folder}: {error}")
+    print(f"cycle_cpu_s = {seconds / CYCLES:.2f}")
+    print(f"mean_code_fs = {mean:.5f}")
+    print(f"mean_mv = {1e3 * record.FULL_SCALE * mean:.3f}")
+    print(f"c1 = {c1:.4f}")
+    print(f"offset_mv = {1e3 * offset:.3f}")
+    print(f"offset_pct_fs = {100 * offset / record.FULL_SCALE:.4f}")
 
 
 def signoff_bench():
@@ -101,6 +156,7 @@ def standalone(args):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--standalone", action="store_true", help="run at tt outside the sign-off")
+    parser.add_argument("--offset", action="store_true", help="untrimmed offset at 0 FS, from the codes and I1")
     parser.add_argument("--dc", type=float, default=0.25, help="differential DC input in full scales")
     parser.add_argument("--amplitude", type=float, default=0.0, help="tone amplitude in full scales")
     parser.add_argument("--hz", type=float, default=62.5e3)
@@ -109,6 +165,8 @@ def main():
     args = parser.parse_args()
     if args.standalone:
         standalone(args)
+    elif args.offset:
+        offset_bench()
     else:
         signoff_bench()
 

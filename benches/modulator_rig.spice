@@ -31,5 +31,5 @@ xdut vinp vinn vrefp vrefn vcm phi1 phi1e phi2 phi2e rst_n code0 code1 code2 vdd
 * The common-mode control nodes see only capacitors. A bench-only 1 GOhm path to the
 * bias reference gives them a level at the operating point, and its time constant
 * is far longer than a run.
-rcmfb_start1 xdut.xota1.cmfb xdut.vbn 1g
-rcmfb_start2 xdut.xota2.cmfb xdut.vbn 1g
+rcmfb_start1 xdut.cmfb1 xdut.vbn 1g
+rcmfb_start2 xdut.cmfb2 xdut.vbn 1g

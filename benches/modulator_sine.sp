@@ -9,7 +9,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(code0) v(code1) v(code2) v(vinp) v(vinn) v(vdda) v(vddd) i(vvdda) i(vvddd)
-tran 0.2n 18.05u
+tran 2n 18.05u
 let supply_power = -(i(vvdda) * v(vdda) + i(vvddd) * v(vddd))
 meas tran power_w avg supply_power from=2u to=18u
 let power_mw = 1000 * power_w

@@ -5,6 +5,7 @@ import numpy as np
 PERIOD = 125e-9
 CODE_OFFSET = 50e-9
 INPUT_OFFSET = 54e-9
+INTEGRATOR_OFFSET = 116e-9
 FULL_SCALE = 0.8
 
 
@@ -36,3 +37,9 @@ def codes_at(table, cycles, vddd):
 def inputs_at(table, cycles):
     times = np.asarray(cycles) * PERIOD + INPUT_OFFSET
     return (sample(table, "v(vinp)", times) - sample(table, "v(vinn)", times)) / FULL_SCALE
+
+
+def integrator_at(table, cycles):
+    # I1 is read 1.5 ns before phi2e falls, when its charge is final and ahead of comparator kick-back
+    times = np.asarray(cycles) * PERIOD + INTEGRATOR_OFFSET
+    return sample(table, "v(xdut.i1p)", times) - sample(table, "v(xdut.i1n)", times)

@@ -3,6 +3,14 @@ first integrator settling after a full-scale DAC step
 * The 0.1% band is 0.4 mV, finer than the default tolerance on a 0.9 V node.
 .options reltol=1e-4
 
+* leaf cells, for configurations that supply only the drawn one
+.include ../circuit/clocks.spice
+.include ../circuit/bias.spice
+.include ../circuit/dac.spice
+.include ../circuit/int1_caps.spice
+.include ../circuit/ota1.spice
+.include ../circuit/int2_net.spice
+
 * supplies
 * The clocks get their own VDDD source to read their power apart.
 vvdda vdda 0 {vdd}
@@ -38,12 +46,12 @@ vbits_source bits_source 0 pulse({vddd} 0 130n 1n 1n 124n 250n)
 rbits bits_source bits 100
 
 xclocks phi1 phi1e phi2 phi2e p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b latch vddd_clocks 0 clocks
-xbias vbp vbpc vbnc vbn vdda 0 bias
+xbias vbp vbpc1 vbpc2 vbnc vbn vdda 0 bias
 
 * first integrator
 xdac vinp vinn vrefp vrefn sum1p sum1n bits bits bits bits bits bits bits p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b vddd 0 dac
 xci1 sum1p i1p sum1n i1n int1_caps
-xota1 sum1p sum1n i1n i1p vcm vbp vbpc vbnc vbn p1 p1_b p2 p2_b vdda vddd 0 ota1
+xota1 sum1p sum1n i1n i1p cmfb1 cmfb1 vcm vbp vbpc1 vbnc vbn p1 p1_b p2 p2_b vdda 0 ota1
 
 * second integrator input network, its summing node held at 0.5 V
 xint2 i1p i1n sum2p sum2n qp qn vcm vrefn p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b vddd 0 int2_net
@@ -66,14 +74,14 @@ cp2b_load p2_b 0 20f
 cwire_i1p i1p 0 30f
 cwire_i1n i1n 0 30f
 cwire_vbp vbp 0 50f
-cwire_vbpc vbpc 0 50f
+cwire_vbpc1 vbpc1 0 50f
 cwire_vbnc vbnc 0 50f
 cwire_vbn vbn 0 50f
 
 * The common-mode control node of OTA1 only sees capacitors, so it starts at the
 * bias reference found by the operating point below, not at a gmin value.
 .param cmfb_start=0.8
-.ic v(sum1p)=0.5 v(sum1n)=0.5 v(i1p)=0.9 v(i1n)=0.9 v(xota1.cmfb)={cmfb_start}
+.ic v(sum1p)=0.5 v(sum1n)=0.5 v(i1p)=0.9 v(i1n)=0.9 v(cmfb1)={cmfb_start}
 
 .control
 set num_threads=1

@@ -5,19 +5,19 @@ startup bias generator start-up after 1 us and 1 ms supply ramps
 vddafast vddafast 0 dc 0 pwl(0 0 1u {vdd})
 vloadfast vloadfast 0 dc 0 pwl(0 0 1u {vdd})
 vdddfast vdddfast 0 dc 0 pwl(0 0 1u {vddd})
-xbiasfast vbpfast vbpcfast vbncfast vbnfast vddafast 0 bias
+xbiasfast vbpfast vbpc1fast vbpc2fast vbncfast vbnfast vddafast 0 bias
 
 * slow ramp
 vddaslow vddaslow 0 dc 0 pwl(0 0 1m {vdd})
 vloadslow vloadslow 0 dc 0 pwl(0 0 1m {vdd})
 vdddslow vdddslow 0 dc 0 pwl(0 0 1m {vddd})
-xbiasslow vbpslow vbpcslow vbncslow vbnslow vddaslow 0 bias
+xbiasslow vbpslow vbpc1slow vbpc2slow vbncslow vbnslow vddaslow 0 bias
 
 * forced-start reference at full supply
 vddaforced vddaforced 0 {vdd}
 vloadforced vloadforced 0 {vdd}
 vdddforced vdddforced 0 {vddd}
-xbiasforced vbpforced vbpcforced vbncforced vbnforced vddaforced 0 bias
+xbiasforced vbpforced vbpc1forced vbpc2forced vbncforced vbnforced vddaforced 0 bias
 .nodeset v(xbiasforced.ncore)=0.6 v(vbpforced)={vdd-0.8} v(vbnforced)=0.85
 
 * leakage shunts on the core of every generator
@@ -31,7 +31,7 @@ rleakforced xbiasforced.ncore 0 20meg
 rleakforcedp vbpforced vddaforced 20meg
 
 * loads, both otas on each generator with phi1 held
-.subckt load vbp vbpc vbnc vbn vdda vddd
+.subckt load vbp vbpc1 vbpc2 vbnc vbn vdda vddd
 vinput input_s 0 0.5
 rinp input_s inp 1k
 rinn input_s inn 1k
@@ -41,16 +41,17 @@ rphi1 vddd p1 100
 rphi1b 0 p1_b 100
 rphi2 0 p2 100
 rphi2b vddd p2_b 100
-xota1 inp inn out1p out1n vcm vbp vbpc vbnc vbn p1 p1_b p2 p2_b vdda vddd 0 ota1
-xota2 inp inn out2p out2n vcm vbp vbpc vbnc vbn p1 p1_b p2 p2_b vdda vddd 0 ota2
+xota1 inp inn out1p out1n cmfb1 cmfb1 vcm vbp vbpc1 vbnc vbn p1 p1_b p2 p2_b vdda 0 ota1
+xota2 inp inn out2p out2n cmfb2 cmfb2 vcm vbp vbpc2 vbnc vbn p1 p1_b p2 p2_b vdda 0 ota2
 cwire_vbp vbp 0 50f
-cwire_vbpc vbpc 0 50f
+cwire_vbpc1 vbpc1 0 50f
+cwire_vbpc2 vbpc2 0 50f
 cwire_vbnc vbnc 0 50f
 cwire_vbn vbn 0 50f
 .ends load
-xloadfast vbpfast vbpcfast vbncfast vbnfast vloadfast vdddfast load
-xloadslow vbpslow vbpcslow vbncslow vbnslow vloadslow vdddslow load
-xloadforced vbpforced vbpcforced vbncforced vbnforced vloadforced vdddforced load
+xloadfast vbpfast vbpc1fast vbpc2fast vbncfast vbnfast vloadfast vdddfast load
+xloadslow vbpslow vbpc1slow vbpc2slow vbncslow vbnslow vloadslow vdddslow load
+xloadforced vbpforced vbpc1forced vbpc2forced vbncforced vbnforced vloadforced vdddforced load
 
 .control
 set num_threads=1

@@ -17,8 +17,8 @@ xcomplement second out_b vddd vss clocks_inv wn={wnb} wp={wpb}
 * phi1, fourteen sampling gates and both CMFB refreshes
 xphase1 phi1 p1 p1_b vddd vss clocks_phase wn=1.5 wp=3 wnb=3 wpb=8
 
-* phi2, fourteen unit drivers and both CMFB refreshes
-xphase2 phi2 p2 p2_b vddd vss clocks_phase wn=1 wp=3 wnb=1 wpb=2
+* phi2, fourteen phase gates and both CMFB refreshes
+xphase2 phi2 p2 p2_b vddd vss clocks_phase wn=1 wp=3 wnb=3 wpb=4
 
 * early phases, top plate switches only
 xphase1e phi1e p1e p1e_b vddd vss clocks_phase wn=0.5 wp=1 wnb=1 wpb=2

@@ -2,16 +2,16 @@
 
 * clocks and bias
 xclocks phi1 phi1e phi2 phi2e p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b latch vddd vss clocks
-xbias vbp vbpc vbnc vbn vdda vss bias
+xbias vbp vbpc1 vbpc2 vbnc vbn vdda vss bias
 
 * first integrator
 xdac vinp vinn vrefp vrefn sum1p sum1n b0 b1 b2 b3 b4 b5 b6 p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b vddd vss dac
 xci1 sum1p i1p sum1n i1n int1_caps
-xota1 sum1p sum1n i1n i1p vcm vbp vbpc vbnc vbn p1 p1_b p2 p2_b vdda vddd vss ota1
+xota1 sum1p sum1n i1n i1p cmfb1 cmfb1 vcm vbp vbpc1 vbnc vbn p1 p1_b p2 p2_b vdda vss ota1
 
 * second integrator and feed-forward
 xint2 i1p i1n sum2p sum2n qp qn vcm vrefn p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b vddd vss int2_net
-xota2 sum2p sum2n qn qp vcm vbp vbpc vbnc vbn p1 p1_b p2 p2_b vdda vddd vss ota2
+xota2 sum2p sum2n qn qp cmfb2 cmfb2 vcm vbp vbpc2 vbnc vbn p1 p1_b p2 p2_b vdda vss ota2
 
 * quantizer, threshold j x 114.3 mV for comparator j + 3
 xladder vrefp vrefn t8 t10 t12 t14 t16 t18 t20 vss ladder
@@ -38,7 +38,8 @@ cwire_i1n i1n vss 30f
 cwire_qp qp vss 40f
 cwire_qn qn vss 40f
 cwire_vbp vbp vss 50f
-cwire_vbpc vbpc vss 50f
+cwire_vbpc1 vbpc1 vss 50f
+cwire_vbpc2 vbpc2 vss 50f
 cwire_vbnc vbnc vss 50f
 cwire_vbn vbn vss 50f
 

@@ -1,4 +1,4 @@
-.subckt ota1 inp inn outp outn vcm vbp vbpc vbnc vbn p1 p1_b p2 p2_b vdda vddd vss
+.subckt ota1 inp inn outp outn cmfb cmfbgate vcm vbp vbpc vbnc vbn p1 p1_b p2 p2_b vdda vss
 
 * tail, 169 uA at tt from the 12.5 uA bias unit
 xtail tail vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=108 l=1 ad=31.32 as=31.32 pd=216.58 ps=216.58
@@ -22,9 +22,8 @@ xpcasn outn vbpc srcn vdda sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 
 xpcasp outp vbpc srcp vdda sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * common-mode feedback
-* The control route is kept as its own element, so that a testbench can break the
-* common-mode loop there. Its 20 Ohm is the estimated route resistance.
-rcmfb cmfb cmfbgate 20
+* The sensed node and the gate of the folding sources are separate ports, joined
+* at the level above, so that a testbench can break the common-mode loop there.
 
 * sense 0.4 pF and refresh 0.1 pF per side
 xsensep outp cmfb sky130_fd_pr__cap_mim_m3_1 w=14 l=14
@@ -50,10 +49,5 @@ xsw2tnn vcm p2 rtopn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0
 xsw2tnp vcm p2_b rtopn vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsw2bnn vbn p2 rbotn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsw2bnp vbn p2_b rbotn vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* estimated wire load
-cwireoutp outp vss 20f
-cwireoutn outn vss 20f
-cwirecmfb cmfb vss 5f
 
 .ends ota1

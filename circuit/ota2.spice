@@ -1,4 +1,4 @@
-.subckt ota2 inp inn outp outn vcm vbp vbpc vbnc vbn p1 p1_b p2 p2_b vdda vddd vss
+.subckt ota2 inp inn outp outn cmfb cmfbgate vcm vbp vbpc vbnc vbn p1 p1_b p2 p2_b vdda vss
 
 * tail, 320 uA at tt
 * Sized for the 2.1 pF that the seven comparator input filters put on each output.
@@ -24,9 +24,8 @@ xpcasn outn vbpc srcn vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18
 xpcasp outp vbpc srcp vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * common-mode feedback
-* The control route is kept as its own element, so that a testbench can break the
-* common-mode loop there. Its 20 Ohm is the estimated route resistance.
-rcmfb cmfb cmfbgate 20
+* The sensed node and the gate of the folding sources are separate ports, joined
+* at the level above, so that a testbench can break the common-mode loop there.
 
 * sense 0.13 pF and refresh 0.05 pF per side
 xsensep outp cmfb sky130_fd_pr__cap_mim_m3_1 w=8 l=8

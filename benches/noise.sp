@@ -1,0 +1,36 @@
+noise ota1 noise at the first summing nodes, integrating phase
+
+.include loop_rig.spice
+
+* loops closed
+vzero1p g1p sum1p 0
+vzero1n g1n sum1n 0
+vzero1cm cmfbgate1 cmfb1 0
+vzero2p g2p sum2p 0
+vzero2n g2n sum2n 0
+vzero2cm cmfbgate2 cmfb2 0
+
+* names for the shared operating point check
+vname_outp probe_outp i1p 0
+vname_outn probe_outn i1n 0
+vname_sump probe_sump sum1p 0
+vname_sumn probe_sumn sum1n 0
+
+.control
+set num_threads=1
+.include loop_start.spice
+.include loop_hold.spice
+if $opgood = 0
+  echo "operating point off, no figure"
+  quit 1
+end
+
+* The differential summing node noise at the end of phi2 is what the charge on Ci1
+* keeps, so it is the noise referred to the modulator input.
+noise v(sum1p, sum1n) vrefp_source dec 10 244 10g 1
+print all > noise_wide.txt
+noise v(sum1p, sum1n) vrefp_source dec 20 244 125k 1
+print all > noise_band.txt
+.endc
+
+.end

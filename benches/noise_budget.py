@@ -1,0 +1,74 @@
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+BOLTZMANN = 1.380649e-23
+FULL_SCALE = 0.8
+OSR = 32
+LEVELS = 8
+SIGNAL_RMS = FULL_SCALE * 10 ** (-3 / 20) / math.sqrt(2)
+UNIT_CAPACITANCE = 200e-15
+SAMPLING_CAPACITANCE = 7 * UNIT_CAPACITANCE
+SECOND_SAMPLING_CAPACITANCE = 125e-15
+FILTER_CAPACITANCE = 0.3e-12
+QUANTIZER_GAIN = 2
+BLOCK = "xota1"
+
+
+def read_totals(path):
+    totals = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"^\s*onoise_total(\S*)\s*=\s*(\S+)\s*$", line)
+        if match:
+            totals[match[1]] = float(match[2])
+    if "" not in totals:
+        raise ValueError(f"{path}: no onoise_total")
+    return totals
+
+
+def block_power(totals, block):
+    device = re.compile(rf"^\.m\.{block}\.[^.]+\.m[^.]+$")
+    total = sum(value ** 2 for name, value in totals.items() if device.match(name))
+    flicker = sum(totals.get(name + ".1overf", 0) ** 2 for name in totals if device.match(name))
+    if total == 0:
+        raise ValueError(f"no device of {block} in the noise summary")
+    return total - flicker, flicker
+
+
+def budget(wide, band, kelvin):
+    kt = BOLTZMANN * kelvin
+    thermal, _ = block_power(wide, BLOCK)
+    _, flicker = block_power(band, BLOCK)
+    step = 2 * FULL_SCALE / (LEVELS - 1)
+
+    # sampled white noise keeps 1/OSR of its power in band, shaped noise less
+    first_order = math.pi ** 2 / (3 * OSR ** 3)
+    second_order = math.pi ** 4 / (5 * OSR ** 5)
+    return {
+        "quantization": step ** 2 / 12 * second_order,
+        "sampling_ktc": 4 * kt / SAMPLING_CAPACITANCE / OSR,
+        "second_ktc": QUANTIZER_GAIN ** 2 * 4 * kt / SECOND_SAMPLING_CAPACITANCE * first_order,
+        "ota1_thermal": thermal / OSR,
+        "ota1_flicker": flicker,
+        "ladder": QUANTIZER_GAIN ** 2 * 2 * kt / FILTER_CAPACITANCE * second_order,
+    }
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    terms = budget(read_totals(folder / "noise_wide.txt"), read_totals(folder / "noise_band.txt"), kelvin)
+    for name, power in terms.items():
+        print(f"{name}_uv = {1e6 * math.sqrt(power):.2f}")
+    total = sum(terms.values())
+    print(f"total_uv = {1e6 * math.sqrt(total):.2f}")
+    print(f"predicted_sndr_db = {20 * math.log10(SIGNAL_RMS / math.sqrt(total)):.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, KeyError, ValueError) as error:
+        sys.exit(f"noise budget: {error}")
