@@ -33,11 +33,14 @@ logic-cosim: $(RTL_BUILD)/dwa_cosim.vvp
 # layouts, drawn by klayout.db scripts
 LAYOUTS := build/layout/ota1.gds build/layout/dac.gds
 
-.PHONY: layout
+.PHONY: layout layout-setup
+
+layout-setup:
+	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || $(PYTHON_EXE) -m pip install --quiet klayout
 
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.py
+build/layout/%.gds: layout/%.py | layout-setup
 	@mkdir -p build/layout
 	$(PYTHON_EXE) $< $@
 

@@ -27,7 +27,7 @@ foreach phase 2 1
   alter vprobep acmag = 1
   alter vproben acmag = 1
   alter @vproben[acphase] = 180
-  ac dec 20 10 10g
+  ac dec 20 1k 10g
   let tv = -(v(probe_sump) - v(probe_sumn))/(v(probe_gp) - v(probe_gn))
   set voltageplot = $curplot
   alter vprobep acmag = 0
@@ -37,7 +37,7 @@ foreach phase 2 1
   alter ishuntp acmag = 1
   alter ishuntn acmag = 1
   alter @ishuntn[acphase] = 180
-  ac dec 20 10 10g
+  ac dec 20 1k 10g
   let ix = -(i(vprobep) - i(vproben))
   let iy = 2 + i(vprobep) - i(vproben)
   let ti = ix/iy
@@ -56,7 +56,7 @@ foreach phase 2 1
 
   * common mode, series source between the sensed node and the gate
   alter vcmseries acmag = 1
-  ac dec 20 10 10g
+  ac dec 20 1k 10g
   let vy = v(probe_gate)
   let tv = -(vy - 1)/vy
   set voltageplot = $curplot
@@ -64,7 +64,7 @@ foreach phase 2 1
 
   * common mode, shunt current into the gate
   alter icmshunt acmag = 1
-  ac dec 20 10 10g
+  ac dec 20 1k 10g
   let iab = -i(vcmseries)
   let ti = -iab/(1 + iab)
   let tv = {$voltageplot}.tv

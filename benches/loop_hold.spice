@@ -1,20 +1,22 @@
 * held control voltages
 * The static operating point must put the outputs' common mode where the switched-capacitor
-* feedback settles it (VCM, within a few mV of charge injection). The output moves by nearly
+* feedback settles it (VCM, within about 15 mV of charge injection). The output moves by nearly
 * 100 mV for each mV at the control node, so each control voltage is found by bisection.
 * Three rounds, each a bisection followed by a trim taken with the outputs on target.
 * The series sources across Ci1 and Ci2 are trimmed for the summing nodes to rest at 0.5 V,
-* because junction leakage at 125 C drops about 0.3 V across 1 GOhm.
+* because junction leakage at 125 C drops about 0.3 V across 1 GOhm. A trim moves the
+* held voltages by a few mV, so the later rounds search 10 mV either side.
+let reach = 0.1
 repeat 3
-  let low1 = $set1 - 0.1
-  let high1 = $set1 + 0.1
-  let low2 = $set2 - 0.1
-  let high2 = $set2 + 0.1
+  let low1 = $set1 - reach
+  let high1 = $set1 + reach
+  let low2 = $set2 - reach
+  let high2 = $set2 + reach
   set low1 = "$&low1"
   set high1 = "$&high1"
   set low2 = "$&low2"
   set high2 = "$&high2"
-  repeat 22
+  repeat 16
     let middle1 = ($low1 + $high1)/2
     let middle2 = ($low2 + $high2)/2
     alter vcmfb1 dc = $&middle1
@@ -45,6 +47,7 @@ repeat 3
   alter vdc1n dc = $shift1
   alter vdc2p dc = $shift2
   alter vdc2n dc = $shift2
+  let reach = 0.01
 end
 echo "held: $set1 V, $set2 V, series sources $shift1 V, $shift2 V"
 

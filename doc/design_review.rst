@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the specification, the plan and the locked limits. They worked concrete cases through it by hand and reported only faults that they could show. A second reading of the plan later added three cases (rows 11 to 13). Each row gives the failing case, its severity, the fix and the test or run that covers it. Where the covering part is not built yet, the row says so, and the part stands in the pending list of the sign-off.
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the specification, the plan and the locked limits. They worked concrete cases through it by hand and reported only faults that they could show. A second reading of the plan later added three cases (rows 11 to 13), and the first transistor-level cut and the review of its landing added rows 14 to 21. Each row gives the failing case, its severity, the fix and the test or run that covers it. Where the covering part is not built yet, the row says so, and the part stands in the pending list of the sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - 3
      - In the integrating phase the summing nodes, outputs and CMFB control nodes see only capacitors, so an AC operating point leaves OTA1 open loop and mismatch offset rails its output.
      - serious
-     - Bench-only DC paths of 1 GOhm across Ci1 and Ci2 and from each CMFB control node to its settled voltage, with poles three decades below 100 kHz. A bench prints no figure when its operating point is off.
+     - Bench-only DC paths of 1 GOhm across Ci1 and Ci2 and from each CMFB control node to a source found by bisection, which puts the outputs at VCM where the switched-capacitor loop settles them. The poles lie three decades below 100 kHz, and a bench prints no figure when its operating point is off.
      - ``loop1``, ``loop2`` and ``psrr`` benches.
    * - 4
      - A start-up test against the run's own final current passes a bias that never starts, because leakage is its own final value.
@@ -71,9 +71,49 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Settling, OTA1 phase margin and PSRR are binding on extracted layout, yet they run in a configuration of kind models on schematics. Routing on the summing node can take settling from 43 ns to 48 ns while the schematic row still passes.
      - serious
      - Once ota1 and dac are drawn they carry their layout in the sign-off configuration, so these benches and the modulator benches simulate the extracted netlists in the same run.
-     - Not built yet: the layouts of ota1 and dac stand in the pending list, and until then these rows are met on schematics only.
+     - ``signoff/ludem.toml`` names the layouts of ota1 and dac, so ``settling``, ``loop1``, ``loop2``, ``psrr``, ``startup`` and both modulator benches simulate their extraction. ``signoff/ota1.toml`` and ``signoff/dac.toml`` judge each drawn block alone.
    * - 13
      - A -3 dBFS tone at 62.5 kHz puts the third and higher harmonics outside the 125 kHz band, so SNDR and SFDR can pass with distortion.
      - serious
      - The model's SNDR, SFDR and frozen-pointer runs use a coherent tone in bin 61 of 2^15 codes (about 14.9 kHz), so harmonics 2 to 8 fall in band.
+     - Model bench, not built yet and in the pending list.
+   * - 14
+     - The plan connected Cff from each side of the first integrator to the same side of the second. An unswitched capacitor into a virtual ground inverts, so the loop gain became (3 - 2z)/(z - 1)^2 and both NTF poles sat at z = 2.
+     - serious
+     - Cff is crossed (i1n to the positive summing node of OTA2, i1p to the negative one).
+     - A short transient of int2_net alone (Q rose 0.299 V for 0.3 V expected) and every modulator run (``dc_accuracy``, ``tone_gain``).
+   * - 15
+     - The whole CI took 48 to 63 minutes on 8 cores and 284 core-minutes. A later machine may have 2 cores with the same 120 minutes, and the extracted netlists and the model still had to be added.
+     - serious
+     - The DAC unit drivers were halved (ten MOSFETs a unit), the AC benches hold their operating point without the 6 us transient, the tone deck steps at 2 ns like the DC runs, and the longest bench is listed first.
+     - The CPU time of the whole ``.ci/run``, recorded in the README with the cost of one modulator cycle at each corner.
+   * - 16
+     - The worst of ten psrr samples had 5 dB of margin before layout, with the bias current moving 2.5% per 100 mV of VDDA, and extraction adds coupling to VDDA.
+     - serious
+     - Cascoded bias core with matched drain voltages, a cascode gate generator that follows VDDA, and a lower cascode gate for OTA1 so that its sources sit well inside saturation.
+     - ``psrr`` row on the extracted ota1 and dac, every sample at least 65 dB.
+   * - 17
+     - OTA2's output common mode starts at 0.75 V and takes about 16 cycles to settle 22 mV below VCM, and an outer comparator's threshold moves 0.85 mV per mV of common-mode difference between its signal and reference pairs.
+     - minor
+     - The model carries Q's common mode and the thresholds it gives at each corner.
+     - Model bench, not built yet and in the pending list. Start-up is covered by the 16 settling cycles of ``dc_accuracy``.
+   * - 18
+     - OTA1's flicker noise in band is set by its NMOS folding sources more than by its input pair.
+     - minor
+     - OTA1's in-band noise is estimated from ``.noise`` at every corner before drawing, with the folding sources enlarged if the budget missed 74 dB.
+     - ``make noise``. The estimate predicts at least 76 dB at every corner, so the sources kept their size.
+   * - 19
+     - loop1 broke OTA1's common-mode loop at an ideal 20 Ohm route resistor. LVS refuses ideal elements, and a capacitance-only extraction joins its two nets, so on the extracted OTA1 the probe would drive a floating node.
+     - serious
+     - cmfb and cmfbgate are separate ports of each OTA, drawn and labelled apart in the ota1 layout and joined at the top level.
+     - ``loop1`` in ``signoff/ludem.toml`` and ``signoff/ota1.toml`` on the extracted ota1.
+   * - 20
+     - Once ota1 and the DAC are drawn, every bench simulates their extraction, so a fault planted in their schematics changes no figure.
+     - serious
+     - The layout fault is a patch to the ota1 layout script that LVS must catch, and the model-moving circuit fault goes into a cell that stays schematic.
+     - ``[[fault]]`` of ``signoff/ota1.toml``. The model fault is not built yet and is in the pending list.
+   * - 21
+     - The ideal loop of the tone-fit test quantizes Q in steps of 2/7 FS (k = 1), while the circuit's thresholds lie every 1/7 FS (k = 2). A model copied from it would understate SNDR by about 4.6 dB at bin 61 of 2^15 codes.
+     - minor
+     - The model takes the circuit's thresholds.
      - Model bench, not built yet and in the pending list.
