@@ -1,6 +1,7 @@
 loop1 ota1 differential and common-mode loop gain, integrating phase and phi1
 
 .include loop_rig.spice
+.include loop_quantizer_load.spice
 
 * loop probes
 * Differential: a series source and a shunt current at the ota1 input pins.

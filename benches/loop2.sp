@@ -1,6 +1,7 @@
 loop2 ota2 differential and common-mode loop gain, integrating phase and phi1
 
 .include loop_rig.spice
+.include loop_quantizer.spice
 
 * loop probes
 * Differential: a series source and a shunt current at the ota2 input pins.

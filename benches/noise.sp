@@ -1,6 +1,7 @@
 noise ota1 noise at the first summing nodes, integrating phase
 
 .include loop_rig.spice
+.include loop_quantizer_load.spice
 
 * loops closed
 vzero1p g1p sum1p 0

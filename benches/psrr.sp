@@ -1,6 +1,7 @@
 psrr vdda to integrator 1 differential output at 100 kHz, integrating phase, cmfb held
 
 .include loop_rig.spice
+.include loop_quantizer_load.spice
 
 * loops closed
 vzero1p g1p sum1p 0
