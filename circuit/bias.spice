@@ -30,12 +30,12 @@ xrnc nncas vss vss sky130_fd_pr__res_high_po w=1.41 l=150
 * pmos cascode gates
 * The cascoded sink mirrors ncore1, whose current does not follow VDDA, so both gates keep
 * a fixed drop below VDDA. Fed from vbn they moved 8% less than VDDA and set the rejection.
-* vbpc1 sits 0.13 V lower, for ota1 and the core, so that their sources sit well inside
-* saturation where a residual move of the gate changes their current least. ota2 keeps
-* vbpc2 for the swing of Q.
-xrpc vdda npcas vss sky130_fd_pr__res_high_po w=1.41 l=100
+* vbpc1 sits 0.28 V below vbpc2, for ota1 and the core, so that their sources sit well
+* inside saturation where a residual move of the gate changes their current least. ota2
+* keeps vbpc2, 0.75 V below VDDA at tt, for the swing of Q.
+xrpc vdda npcas vss sky130_fd_pr__res_high_po w=1.41 l=50
 xppc vbpc2 vbpc2 npcas vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xrtap vbpc2 vbpc1 vss sky130_fd_pr__res_high_po w=1.41 l=50
+xrtap vbpc2 vbpc1 vss sky130_fd_pr__res_high_po w=1.41 l=109
 xnpcas vbpc1 vbnc npc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnpc npc ncore vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -27,7 +27,7 @@ xbitinv bit bit_b vddd vss dac_inv
 xhigh high select bit bit_b vddd vss dac_tg wn=2 wp=8
 xlow low select bit_b bit vddd vss dac_tg wn=2 wp=8
 
-* phase gate, the reference path totals about 2 kOhm at ss_cold
+* phase gate, the reference path totals at most 2.3 kOhm (ss_hot)
 xphase select bottom p2 p2_b vddd vss dac_tg wn=2 wp=8
 .ends dac_unit
 

@@ -45,7 +45,7 @@ The period starts at the rise of phi1. phi1 is high from 0 to 57 ns and phi2 fro
 |---|---|---|
 | ota1 | folded-cascode OTA, pfet_01v8_lvt input pair, NMOS folding sources driven by switched-capacitor CMFB, with the sensed node (cmfb) and the folding source gates (cmfbgate) as separate ports joined at the top level | extracted layout |
 | ota2 | the same topology, scaled for the comparator load | schematic |
-| bias | cascoded beta multiplier on res_high_po with start-up, bias voltages for both OTAs, and a PMOS cascode gate for OTA1 (vbpc1) 0.13 V below that of OTA2 (vbpc2) | schematic |
+| bias | cascoded beta multiplier on res_high_po with start-up, bias voltages for both OTAs, and a PMOS cascode gate for OTA1 (vbpc1) 0.28 V below that of OTA2 (vbpc2) | schematic |
 | dac | fourteen 200 fF cap_mim_m3_1 units, each with its own input gate, VREFP and VREFN select gates, phase gate and bit inverter, and the top-plate switches of the first integrator | extracted layout |
 | int1_caps | Ci1 = 2.8 pF a side, fourteen 200 fF units | schematic |
 | int2_net | Cs2 = 125 fF with its switches, Cff = 250 fF crossed, Ci2 = 125 fF | schematic |
