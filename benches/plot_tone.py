@@ -18,7 +18,7 @@ def main():
     parser.add_argument("record", help="tone.txt of a modulator_sine run")
     parser.add_argument("output")
     parser.add_argument("--vddd", type=float, default=1.8)
-    parser.add_argument("--label", default="schematic, tt")
+    parser.add_argument("--label", default="ota1 and dac extracted, tt")
     args = parser.parse_args()
 
     table = record.read_table(args.record)

@@ -22,22 +22,22 @@ The figures below come from the CI run recorded under Cost, which ran `signoff r
 
 | Row | Limit | Worst (where) | Range | Source |
 |---|---|---|---|---|
-| dc_accuracy: mean of 64 codes against the DC input (-0.5, 0, +0.5 FS) | at most 2 %FS | @dc_worst@ | @dc_range@ | extracted ota1 and dac |
-| tone_gain: fitted amplitude of the -3 dBFS tone against the input | at most 2 %FS | @tone@ (tt) | tt only | extracted ota1 and dac |
-| power: VDDA plus VDDD with the tone | at most 2.5 mW | @power@ (tt) | tt only | extracted ota1 and dac |
-| settling: first integrator to 0.1% after a full-scale DAC step | at most 45 ns | @settle_worst@ | @settle_range@ | extracted ota1 and dac |
-| phase_margin: OTA1 differential, integrating phase | at least 60 deg | @pm1_worst@ | @pm1_range@ | extracted ota1 and dac |
-| cm_margin1: OTA1 common mode | at least 60 deg | @cm1_worst@ | @cm1_range@ | extracted ota1 and dac |
-| phase_margin2: OTA2 differential | at least 60 deg | @pm2_worst@ | @pm2_range@ | extracted ota1 and dac |
-| cm_margin2: OTA2 common mode | at least 60 deg | @cm2_worst@ | @cm2_range@ | extracted ota1 and dac |
-| psrr: VDDA to the first integrator at 100 kHz, 10 mismatch samples at tt | at least 55 dB | @psrr_worst@ | @psrr_range@ | extracted ota1 and dac |
-| startup: bias within 5% after the supplies ramp | at most 10 us | @start_worst@ | @start_range@ | schematic |
-| ota1 phase_margin, OTA1 alone drawn | at least 60 deg | @ota1_worst@ | @ota1_range@ | extracted ota1 |
-| dac settling, the DAC alone drawn | at most 45 ns | @dac_worst@ | @dac_range@ | extracted dac |
+| dc_accuracy: mean of 64 codes against the DC input (-0.5, 0, +0.5 FS) | at most 2 %FS | 0.45 %FS (ff_cold vdc=0.5) | 0.00 to 0.45 %FS | extracted ota1 and dac |
+| tone_gain: fitted amplitude of the -3 dBFS tone against the input | at most 2 %FS | 0.37 %FS (tt) | tt only | extracted ota1 and dac |
+| power: VDDA plus VDDD with the tone | at most 2.5 mW | 1.72 mW (tt) | tt only | extracted ota1 and dac |
+| settling: first integrator to 0.1% after a full-scale DAC step | at most 45 ns | 40.2 ns (ss_hot) | 22.9 to 40.2 ns | extracted ota1 and dac |
+| phase_margin: OTA1 differential, integrating phase | at least 60 deg | 89.6 deg (ff_cold) | 89.6 to 92.6 deg | extracted ota1 and dac |
+| cm_margin1: OTA1 common mode | at least 60 deg | 88.4 deg (ff_cold) | 88.4 to 90.6 deg | extracted ota1 and dac |
+| phase_margin2: OTA2 differential | at least 60 deg | 99.8 deg (ff_cold) | 99.8 to 102.4 deg | extracted ota1 and dac |
+| cm_margin2: OTA2 common mode | at least 60 deg | 98.5 deg (ff_cold) | 98.5 to 99.5 deg | extracted ota1 and dac |
+| psrr: VDDA to the first integrator at 100 kHz, 10 mismatch samples at tt | at least 55 dB | 66.5 dB (tt sample 5) | 66.5 to 89.5 dB | extracted ota1 and dac |
+| startup: bias within 5% after the supplies ramp | at most 10 us | 1.53 us (ss_cold) | 1.20 to 1.53 us | schematic bias, extracted ota1 as load |
+| ota1 phase_margin, OTA1 alone drawn | at least 60 deg | 89.3 deg (ff_cold) | 89.3 to 92.5 deg | extracted ota1 |
+| dac settling, the DAC alone drawn | at most 45 ns | 39.3 ns (ss_hot) | 22.4 to 39.3 ns | extracted dac |
 | logic_reset: unknown outputs after reset | 0 | 0 | Icarus | logic |
 | logic_bench: use counts, contiguity and code over 4,900 cycles | 0 failures | 0 | Icarus | logic |
 
-Both drawn blocks have zero DRC errors in the kit's KLayout deck and in Magic, and match their schematics in netgen (SIGNOFF PASS for `ota1` and `dac`). OTA1 covers @ota1_area@ um2 and the DAC @dac_area@ um2. The three planted faults were each caught by the same run: the bias start-up device removed (fails `startup`), the DWA pointer wrapping modulo 8 (fails `logic_bench`), and a via missing from one folding-source finger in the OTA1 layout script (fails LVS). The AC benches also print the level of the OTA summing nodes, which must lie within 50 mV of 0.5 V so that margins and PSRR are judged at the operating point (@level_range@ V).
+Both drawn blocks have zero DRC errors in the kit's KLayout deck and in Magic, and match their schematics in netgen (SIGNOFF PASS for `ota1` and `dac`). OTA1 covers 8647.8 um2 and the DAC 13047 um2. The three planted faults were each caught by the same run: the bias start-up device removed (fails `startup`), the DWA pointer wrapping modulo 8 (fails `logic_bench`), and a via missing from one folding-source finger in the OTA1 layout script (fails LVS). The AC benches also print the level of the OTA summing nodes, which must lie within 50 mV of 0.5 V so that margins and PSRR are judged at the operating point (0.4998 to 0.5001 V).
 
 The model rows (SNDR, SFDR, model agreement, frozen pointer), the logic's flow rows and the model's planted circuit fault are not built yet. They stand in `signoff/pending` with their reasons, and CI prints that list.
 
@@ -47,7 +47,9 @@ The plot below shows the codes of the tone run against the input, drawn by `benc
 
 ## Cost
 
-@cost@
+The CI run behind every figure above was `.ci/run` on a clean clone with an empty HOME, on this 8-core machine. It took 26 min 27 s of wall time and 141.5 core-minutes of CPU (140.5 user and 1.0 sys, as `time` reported it), against the 180 core-minutes allowed before the model's runs are added. One transistor-level modulator cycle cost 6.0 to 6.2 s of one core at tt, 5.2 to 5.5 s at ss_hot, 6.1 to 6.3 s at ss_cold and 6.4 to 7.0 s at ff_cold, with up to eight simulations sharing the cores. On a 2-core machine the same run would take about 71 minutes (half the CPU) plus its serial parts, which are short: the logic and layout builds, one-thread DRC, LVS and extraction of each drawn block, and the last few simulations of each configuration.
+
+The cost per cycle came down from 7.2 to 9.7 s in the first cut in two steps. Each DAC unit now has ten MOSFETs instead of twenty (see the failure note on the DAC unit drivers), and the modulator decks solve with KLU, which factors the matrix that the extracted coupling capacitors fill in about a quarter faster than the default solver, with identical codes. The AC benches hold their operating point without the 6 us transient, and the OTA1 benches load OTA2 with the comparator input filters alone, which cut loop1 and psrr to about half of their former cost. The tone deck steps at 2 ns. Note that `signoff run` starts the runs in the order of the locked rows, so the tone run starts after the DC runs whatever the order of the benches.
 
 ## Use
 

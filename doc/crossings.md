@@ -14,36 +14,36 @@ The points are `[[corner]]` entries in `benches/crossings.toml`, which includes 
 
 ## Results
 
-Every figure below comes from one run of `make crossings` on commit 2ee5e00, with the layouts built from that commit's scripts. It took 16 min 33 s of wall time and 37 min of CPU time (user plus sys) with at most four simulations at once. The loop2 runs used a revision of the shared loop control and hold blocks that was not yet committed when they started (AC sweeps from 1 kHz, later bisection rounds 10 mV either side). loop1 used the committed blocks. Neither revision touches the circuit.
+Every figure below comes from one run of `make crossings` on the circuits, layouts and decks as they stand in the commit that carries this page's figures. It took 12 min 38 s of wall time and 28 min of CPU time (user plus sys) with at most four simulations at once, while the offset runs shared the machine.
 
 Every row with a limit is met at every point, and every testbench gave all its figures. Limits are the specification's.
 
 | Figure | Limit | ss_cold_rc_low | ff_hot_low_supply | ff_cold_rc_high | tt_vdda_low | tt_vddd_low |
 |---|---|---|---|---|---|---|
 | first integrator settling to 0.1% (ns) | at most 45 | 23.0 | 34.4 | 37.6 | 31.0 | 30.5 |
-| OTA1 phase margin, differential (deg) | at least 60 | 91.9 | 90.6 | 90.3 | 90.1 | 91.1 |
-| OTA1 phase margin, common mode (deg) | at least 60 | 90.6 | 90.3 | 88.4 | 89.0 | 89.3 |
-| OTA2 phase margin, differential (deg) | at least 60 | 100.7 | 99.8 | 99.6 | 99.1 | 99.3 |
-| OTA2 phase margin, common mode (deg) | at least 60 | 97.5 | 97.9 | 96.5 | 96.9 | 96.0 |
-| bias start-up after the supply ramp (us) | at most 10 | 1.54 | 1.36 | 1.17 | 1.46 | 1.24 |
-| OTA1 summing nodes in loop1 (V) | 0.45 to 0.55 | 0.5000 | 0.4993 | 0.5001 | 0.5001 | 0.5001 |
-| OTA2 summing nodes in loop2 (V) | 0.45 to 0.55 | 0.5000 | 0.5000 | 0.4999 | 0.5000 | 0.5001 |
+| OTA1 phase margin, differential (deg) | at least 60 | 92.0 | 90.8 | 90.5 | 90.3 | 91.3 |
+| OTA1 phase margin, common mode (deg) | at least 60 | 90.7 | 90.4 | 88.4 | 89.1 | 89.4 |
+| OTA2 phase margin, differential (deg) | at least 60 | 101.8 | 101.3 | 100.4 | 100.4 | 100.4 |
+| OTA2 phase margin, common mode (deg) | at least 60 | 100.6 | 100.2 | 98.0 | 99.6 | 98.4 |
+| bias start-up after the supply ramp (us) | at most 10 | 1.55 | 1.36 | 1.18 | 1.47 | 1.25 |
+| OTA1 summing nodes in loop1 (V) | 0.45 to 0.55 | 0.5000 | 0.4994 | 0.5000 | 0.5000 | 0.5000 |
+| OTA2 summing nodes in loop2 (V) | 0.45 to 0.55 | 0.5000 | 0.5000 | 0.5000 | 0.5000 | 0.5000 |
 
-The slowest settling is at ff_cold_rc_high, 7.4 ns inside the limit.
+The slowest settling is at ff_cold_rc_high, 7.4 ns inside the limit, where the high passives load OTA1 most.
 
-The figures below have no limit. Phase margins in phi1 come from the same loop1 and loop2 runs. Switch resistances are the worst over each gate's signal range at 10 uA.
+The figures below have no limit. Phase margins in phi1 come from the same loop1 and loop2 runs. Switch resistances are the worst over each gate's signal range at 10 uA, and a DAC reference path is a select gate in series with the unit's phase gate.
 
 | Figure | ss_cold_rc_low | ff_hot_low_supply | ff_cold_rc_high | tt_vdda_low | tt_vddd_low |
 |---|---|---|---|---|---|
-| OTA1 phase margin in phi1, differential (deg) | 83.3 | 84.5 | 84.9 | 83.7 | 84.4 |
-| OTA1 phase margin in phi1, common mode (deg) | 86.9 | 83.3 | 80.3 | 81.2 | 82.5 |
-| OTA2 phase margin in phi1, differential (deg) | 101.3 | 100.0 | 101.2 | 100.2 | 100.3 |
-| OTA2 phase margin in phi1, common mode (deg) | 94.8 | 97.0 | 97.0 | 96.7 | 95.1 |
+| OTA1 phase margin in phi1, differential (deg) | 83.6 | 84.7 | 85.1 | 83.9 | 84.7 |
+| OTA1 phase margin in phi1, common mode (deg) | 86.9 | 83.6 | 80.4 | 81.3 | 82.5 |
+| OTA2 phase margin in phi1, differential (deg) | 102.2 | 101.1 | 101.8 | 101.2 | 101.1 |
+| OTA2 phase margin in phi1, common mode (deg) | 97.0 | 98.7 | 98.0 | 98.7 | 96.8 |
 | outer comparator offset (mV) | 30.14 | 9.23 | 10.64 | 13.83 | 15.83 |
 | middle comparator offset (mV) | -0.02 | 0.02 | 0.02 | 0.02 | -0.02 |
 | DAC input (Ohm) | 2029 | 663 | 378 | 495 | 879 |
-| DAC VREFP (Ohm) | 1750 | 1672 | 1227 | 1596 | 1640 |
-| DAC VREFN (Ohm) | 1693 | 1440 | 684 | 970 | 1608 |
+| DAC VREFP path (Ohm) | 1750 | 1672 | 1227 | 1596 | 1640 |
+| DAC VREFN path (Ohm) | 1693 | 1440 | 684 | 970 | 1608 |
 | DAC top plate to VREFN (Ohm) | 185 | 226 | 83 | 119 | 197 |
 | DAC top plate to summing node (Ohm) | 109 | 125 | 43 | 62 | 112 |
 | Cs2 sample (Ohm) | 6674 | 2038 | 901 | 1269 | 2835 |
