@@ -109,10 +109,14 @@ def offset_from(table, vddd, settle, count):
     return float(np.mean(levels)), float(offset), float(c1)
 
 
-def offset_bench():
+def signoff_context():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    vddd = float(os.environ["SIGNOFF_VDDD"])
     models = [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+    return folder, models, float(os.environ["SIGNOFF_VDDD"])
+
+
+def offset_bench():
+    folder, models, vddd = signoff_context()
     try:
         table, seconds = simulate(deck(folder, models, CYCLES, 0, 0, 1e3, INTEGRATOR))
         mean, offset, c1 = offset_from(table, vddd, SETTLE, CYCLES - SETTLE)
@@ -127,10 +131,8 @@ def offset_bench():
 
 
 def signoff_bench():
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder, models, vddd = signoff_context()
     vin_dc = float(os.environ["SIGNOFF_VDC"])
-    vddd = float(os.environ["SIGNOFF_VDDD"])
-    models = [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
     table, seconds = simulate(deck(folder, models, CYCLES, vin_dc, 0, 1e3))
     mean, error = mean_code_error(table, vin_dc, vddd, SETTLE, CYCLES - SETTLE)
     print(f"cycle_cpu_s = {seconds / CYCLES:.2f}")
