@@ -95,7 +95,7 @@ The extracted OTA1 holds one device for each finger and each tied-off dummy, whi
 
 ## Noise
 
-ngspice has no periodic noise analysis, so every figure in this section is an estimate from `.noise` of the circuit in its integrating phase, with the operating point of the AC benches. `make noise` (`benches/noise.sp` with `benches/noise_budget.py`) runs it at the four corners, with OTA1 and the DAC extracted, and sums only the noise of OTA1's own devices. The differential noise at the first summing nodes when phi2e falls is what the charge on Ci1 keeps, so it is the noise referred to the modulator input. OTA1's thermal noise is integrated from 244 Hz to 10 GHz and sampled once a cycle, which keeps 1/32 of it in band, and its flicker noise is integrated from 244 Hz (the first bin of a 2^15-code record) to 125 kHz. The other terms follow from the circuit values: kT/C of the DAC units (1.4 pF a side, in both phases), kT/C of Cs2 shaped to first order, the ladder taps sampled through the comparator input filters and shaped to second order, and the quantization noise of the ideal loop. The signal is the -3 dBFS tone, 0.40 Vrms differential.
+ngspice has no periodic noise analysis, so every figure in this section is an estimate from `.noise` of the circuit in its integrating phase, with the operating point of the AC benches. `make noise` (`benches/noise.sp` with `benches/noise_budget.py`) runs it at the four corners, with OTA1 and the DAC extracted, and sums only the noise of OTA1's own devices. The differential noise at the first summing nodes when phi2e falls is what the charge on Ci1 keeps, so it is the noise referred to the modulator input. OTA1's thermal noise is integrated from 244 Hz to 10 GHz and sampled once a cycle, which keeps 1/32 of it in band, and its flicker noise is integrated from 244 Hz (the first bin of a 2^15-code record) to 125 kHz. The other terms follow from the circuit values: kT/C of the DAC units (1.4 pF a side at its nominal value, in both phases), kT/C of Cs2 shaped to first order, the ladder taps sampled through the comparator input filters and shaped to second order, and the quantization noise of the ideal loop. The signal is the -3 dBFS tone, 0.40 Vrms differential.
 
 | In-band noise (uVrms) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
