@@ -70,7 +70,7 @@ The DAC places its fourteen units in the middle row of a 16 x 3 array whose othe
 
 ## Results
 
-Every figure in this section comes from the second CI run recorded in the README, which the final run repeated to the last digit (`signoff run` on `signoff/ludem.toml`, `signoff/ota1.toml` and `signoff/dac.toml`), with OTA1 and the DAC simulated from their extracted layouts and the other blocks from their schematics with estimated wire loads, unless the text names another run. The real-number model is not built yet.
+Every figure in this section comes from the second CI run recorded in the README (`signoff run` on `signoff/ludem.toml`, `signoff/ota1.toml` and `signoff/dac.toml`), unless the text names another run, and the final run repeated each of them to the last digit. OTA1 and the DAC were simulated from their extracted layouts and the other blocks from their schematics with estimated wire loads. The real-number model is not built yet.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
