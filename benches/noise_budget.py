@@ -4,10 +4,12 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from record import FULL_SCALE  # noqa: E402
+from tone import LEVELS  # noqa: E402
+
 BOLTZMANN = 1.380649e-23
-FULL_SCALE = 0.8
 OSR = 32
-LEVELS = 8
 SIGNAL_RMS = FULL_SCALE * 10 ** (-3 / 20) / math.sqrt(2)
 UNIT_CAPACITANCE = 200e-15
 SAMPLING_CAPACITANCE = 7 * UNIT_CAPACITANCE
