@@ -47,15 +47,16 @@ The plot below shows the codes of the tone run against the input, drawn by `benc
 
 ## Cost
 
-Every figure above comes from the second of the CI runs below, each `.ci/run` on a clean clone with an empty HOME on this 8-core machine, timed by `time` (CPU is user plus sys). The final run, on this tree, gave the same figures to the last digit. A run between them was stopped early and is not counted.
+Every figure above comes from the second of the CI runs below, each `.ci/run` on a clean clone with an empty HOME on this 8-core machine, timed by `time` (CPU is user plus sys). The third and final runs gave the same figures to the last digit. A run between the second and third was stopped early and is not counted.
 
 | Run | Tree | Wall time | CPU (core-minutes) | Cost of one modulator cycle (s of one core) |
 |---|---|---|---|---|
 | first | before the OTA1 benches dropped the comparator devices | 33 min 53 s | 181.3 | 6.2 to 7.5 |
 | second | the circuits and benches of this tree | 26 min 27 s | 141.5 | tt 6.0 to 6.2, ss_hot 5.2 to 5.5, ss_cold 6.1 to 6.3, ff_cold 6.4 to 7.0 |
-| final | this tree | 31 min 7 s | 163.5 | tt 6.8 to 7.0, ss_hot 6.1 to 6.4, ss_cold 7.0 to 7.1, ff_cold 7.5 to 7.8 |
+| third | this tree before two benches shared their closed-loop preamble | 31 min 7 s | 163.5 | tt 6.8 to 7.0, ss_hot 6.1 to 6.4, ss_cold 7.0 to 7.1, ff_cold 7.5 to 7.8 |
+| final | this tree | 29 min 49 s | 159.9 | tt 6.6 to 6.7, ss_hot 6.0 to 6.1, ss_cold 6.9, ff_cold 7.4 to 7.5 |
 
-The budget is 180 core-minutes before the model's runs are added. The second and final runs simulated the same circuits with the same benches, so the 15% between them is the machine's (the first minute of the final run also overlapped the end of the stopped run). The cycle costs were measured with up to eight simulations sharing the cores. On a 2-core machine the final run would take about 82 minutes (half its CPU) plus its serial parts, which are short: the logic and layout builds, one-thread DRC, LVS and extraction of each drawn block, and the last few simulations of each configuration.
+The budget is 180 core-minutes before the model's runs are added. The second, third and final runs simulated the same circuits with the same benches, so the 13 to 16% between them is the machine's (the first minute of the third run also overlapped the end of the stopped run). The cycle costs were measured with up to eight simulations sharing the cores. On a 2-core machine the final run would take about 80 minutes (half its CPU) plus its serial parts, which are short: the logic and layout builds, one-thread DRC, LVS and extraction of each drawn block, and the last few simulations of each configuration.
 
 The cost per cycle came down from 7.2 to 9.7 s in the first cut in two steps. Each DAC unit now has ten MOSFETs instead of twenty (see the failure note on the DAC unit drivers), and the modulator decks solve with KLU, which factors the matrix that the extracted coupling capacitors fill in about a quarter faster than the default solver, with identical codes. The AC benches hold their operating point without the 6 us transient, and the OTA1 benches load OTA2 with the comparator input filters alone, which cut loop1 and psrr to about half of their former cost. The tone deck steps at 2 ns. Note that `signoff run` starts the runs in the order of the locked rows, so the tone run starts after the DC runs whatever the order of the benches.
 
