@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 RTL_BUILD := build/rtl
 RTL := rtl/dwa.sv
 
-.PHONY: logic logic-bench logic-cosim
+.PHONY: logic logic-bench logic-cosim overload
 
 logic: $(RTL_BUILD)/dwa_cosim.vvp $(RTL_BUILD)/dwa_tb.vvp
 
@@ -19,10 +19,18 @@ $(RTL_BUILD)/dwa_tb.vvp: tests/logic/dwa_tb.sv $(RTL)
 	@mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -o $@ tests/logic/dwa_tb.sv $(RTL)
 
+# the logic on its own, then around the model with the pointer rotating and frozen
+LOGIC_FIGURES := reset_unknowns failures frozen_sfdr_loss_db
+
 logic-bench: $(RTL_BUILD)/dwa_tb.vvp
-	$(VVP) -n $(RTL_BUILD)/dwa_tb.vvp > $(RTL_BUILD)/dwa_tb.log
-	@grep -E '^(reset_unknowns|failures) = [0-9]+$$' $(RTL_BUILD)/dwa_tb.log | wc -l | grep -qx 2
-	@grep -E '^(reset_unknowns|failures) = ' $(RTL_BUILD)/dwa_tb.log
+	$(PYTHON) tests/logic/bench.py $(RTL_BUILD) > $(RTL_BUILD)/logic_bench.log
+	@for figure in $(LOGIC_FIGURES); do \
+		grep -Eq "^$$figure = -?[0-9.]+$$" $(RTL_BUILD)/logic_bench.log || { echo "logic bench: no $$figure"; exit 1; }; \
+	done
+	@cat $(RTL_BUILD)/logic_bench.log
+
+overload:
+	$(PYTHON) model/overload.py --folder build/overload $(if $(BLOCKS),--blocks $(BLOCKS))
 
 # ngspice lowers the case of sim_args, so the deck runs from the root with a lower-case path
 logic-cosim: $(RTL_BUILD)/dwa_cosim.vvp

@@ -3,6 +3,7 @@
 module dwa (
   input  logic       phi1,
   input  logic       rst_n,
+  input  logic       rotate,
   input  logic [6:0] raw,
   output logic [6:0] dac,
   output logic [2:0] code
@@ -10,6 +11,7 @@ module dwa (
 
   logic [6:0] bits;
   logic [2:0] pointer;
+  logic [2:0] next;
   logic [2:0] count;
   logic [3:0] sum;
   logic [6:0] mask;
@@ -25,13 +27,16 @@ module dwa (
   // pointer advance modulo 7
   assign sum = {1'b0, pointer} + {1'b0, count};
 
+  // With rotate low the pointer stays at unit 0 and the selection is a plain thermometer.
+  assign next = !rotate ? 3'd0 : (sum >= 4'd7) ? 3'(sum - 4'd7) : sum[2:0];
+
   always_ff @(posedge phi1 or negedge rst_n) begin
     if (!rst_n) begin
       bits <= 7'd0;
       pointer <= 3'd0;
     end else begin
       bits <= raw;
-      pointer <= (sum >= 4'd7) ? 3'(sum - 4'd7) : sum[2:0];
+      pointer <= next;
     end
   end
 

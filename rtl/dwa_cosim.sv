@@ -2,7 +2,7 @@
 
 // d_cosim maps the first listed node of a vector to its most significant bit
 module dwa_cosim (
-  input  logic [8:0] din,
+  input  logic [9:0] din,
   output logic [9:0] dout
 );
 
@@ -10,11 +10,12 @@ module dwa_cosim (
   logic [2:0] code;
 
   dwa logic_core (
-    .phi1 (din[8]),
-    .rst_n(din[7]),
-    .raw  (din[6:0]),
-    .dac  (dac),
-    .code (code)
+    .phi1  (din[9]),
+    .rst_n (din[8]),
+    .rotate(din[7]),
+    .raw   (din[6:0]),
+    .dac   (dac),
+    .code  (code)
   );
 
   assign dout = {dac, code};

@@ -3,13 +3,16 @@ dwa logic through d_cosim
 .param vddd=1.8
 vdd vddd 0 {vddd}
 
-* phi1, reset and comparator bits through their drivers' resistance
+* phi1, reset, rotation and comparator bits through their drivers' resistance
 vp1 p1x 0 pulse(0 {vddd} 125n 1n 1n 56n 125n)
 rp1 p1x p1 100
 cp1 p1 0 20f
 vrst rstx 0 pwl(0 0 60n 0 61n {vddd})
 rrst rstx rst_n 100
 crst rst_n 0 20f
+vrot rotx 0 pwl(0 {vddd} 1306n {vddd} 1307n 0)
+rrot rotx rotate 100
+crot rotate 0 20f
 vraw0 rawx0 0 pwl(0 0 244.0n 0 245.0n {vddd} 1494.0n {vddd} 1495.0n 0 1619.0n 0 1620.0n {vddd} 1994.0n {vddd} 1995.0n 0)
 vraw1 rawx1 0 pwl(0 0 244.0n 0 245.0n {vddd} 869.0n {vddd} 870.0n 0 994.0n 0 995.0n {vddd} 1494.0n {vddd} 1495.0n 0 1744.0n 0 1745.0n {vddd})
 vraw2 rawx2 0 pwl(0 0 244.0n 0 245.0n {vddd} 619.0n {vddd} 620.0n 0 744.0n 0 745.0n {vddd} 869.0n {vddd} 870.0n 0 994.0n 0 995.0n {vddd} 1244.0n {vddd} 1245.0n 0 1369.0n 0 1370.0n {vddd} 1494.0n {vddd} 1495.0n 0 1619.0n 0 1620.0n {vddd})
@@ -33,8 +36,8 @@ rraw6 rawx6 raw6 100
 craw6 raw6 0 20f
 
 * logic
-ain [p1 rst_n raw6 raw5 raw4 raw3 raw2 raw1 raw0] [dp1 drst d6 d5 d4 d3 d2 d1 d0] logic_in
-adwa [dp1 drst d6 d5 d4 d3 d2 d1 d0] [db6 db5 db4 db3 db2 db1 db0 dc2 dc1 dc0] dwa_logic
+ain [p1 rst_n rotate raw6 raw5 raw4 raw3 raw2 raw1 raw0] [dp1 drst drot d6 d5 d4 d3 d2 d1 d0] logic_in
+adwa [dp1 drst drot d6 d5 d4 d3 d2 d1 d0] [db6 db5 db4 db3 db2 db1 db0 dc2 dc1 dc0] dwa_logic
 aout [db6 db5 db4 db3 db2 db1 db0 dc2 dc1 dc0] [b6 b5 b4 b3 b2 b1 b0 code2 code1 code0] logic_out
 .model logic_in adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=10p fall_delay=10p
 .model dwa_logic d_cosim simulation="ivlng" sim_args=["build/rtl/dwa_cosim.vvp"] delay=100p
@@ -57,7 +60,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 0.1n 2100n
-wrdata build/rtl/dwa_cosim.dat v(p1) v(rst_n) v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(code0) v(code1) v(code2)
+wrdata build/rtl/dwa_cosim.dat v(p1) v(rst_n) v(rotate) v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(code0) v(code1) v(code2)
 .endc
 
 .end

@@ -4,6 +4,7 @@ import numpy as np
 
 UNITS = 7
 MIN_CYCLES = 14
+MIN_FROZEN = 3
 
 
 def load(path):
@@ -55,12 +56,17 @@ def main(path):
     pointer = 0
     last = 0
     seen_wrap = False
+    frozen = 0
     for edge in edges:
         bits = [sample(table, f"v(raw{k})", edge - 1e-9) > level for k in range(UNITS)]
-        pointer += last
-        if pointer >= UNITS:
-            pointer -= UNITS
-            seen_wrap = True
+        if sample(table, "v(rotate)", edge - 1e-9) > level:
+            pointer += last
+            if pointer >= UNITS:
+                pointer -= UNITS
+                seen_wrap = True
+        else:
+            pointer = 0
+            frozen += 1 if last else 0
         count = sum(bits)
         expected = [((k - pointer) % UNITS) < count for k in range(UNITS)]
         for delay in (20e-9, 110e-9):
@@ -79,7 +85,10 @@ def main(path):
 
     if not seen_wrap:
         raise ValueError("the pattern never wraps the pointer")
+    if frozen < MIN_FROZEN:
+        raise ValueError(f"only {frozen} cycles hold the pointer against a nonzero count")
     print(f"cosim_cycles = {len(edges)}")
+    print(f"cosim_frozen_cycles = {frozen}")
     print(f"cosim_failures = {failures}")
     return 1 if failures else 0
 

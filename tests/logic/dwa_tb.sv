@@ -7,16 +7,18 @@ module dwa_tb;
 
   logic       phi1 = 1'b0;
   logic       rst_n = 1'bx;
+  logic       rotate = 1'b1;
   logic [6:0] raw = 7'bx;
   logic [6:0] dac;
   logic [2:0] code;
 
   dwa dut (
-    .phi1 (phi1),
-    .rst_n(rst_n),
-    .raw  (raw),
-    .dac  (dac),
-    .code (code)
+    .phi1  (phi1),
+    .rst_n (rst_n),
+    .rotate(rotate),
+    .raw   (raw),
+    .dac   (dac),
+    .code  (code)
   );
 
   int unsigned reset_unknowns = 0;
@@ -74,7 +76,7 @@ module dwa_tb;
     int low, high;
 
     phi1 = 1'b1;
-    start = (start + count_last) % 7;
+    start = rotate ? (start + count_last) % 7 : 0;
     registered = raw;
     #5;
 
@@ -83,14 +85,17 @@ module dwa_tb;
     if (code !== 3'(count)) failures++;
     if (dac !== expected) failures++;
     if ($isunknown(dac) || ones(dac) != count) failures++;
-    for (int i = 0; i < 7; i++) uses[i] += dac[i];
-    low = uses[0];
-    high = uses[0];
-    for (int i = 1; i < 7; i++) begin
-      if (uses[i] < low) low = uses[i];
-      if (uses[i] > high) high = uses[i];
-    end
-    if (high - low > 1) failures++;
+    // use counts stay balanced only while the pointer rotates
+    if (rotate) begin
+      for (int i = 0; i < 7; i++) uses[i] += dac[i];
+      low = uses[0];
+      high = uses[0];
+      for (int i = 1; i < 7; i++) begin
+        if (uses[i] < low) low = uses[i];
+        if (uses[i] > high) high = uses[i];
+      end
+      if (high - low > 1) failures++;
+    end else if (dac !== thermometer(count)) failures++;
     count_last = count;
     cycles++;
 
@@ -157,7 +162,20 @@ module dwa_tb;
     #(PERIOD - 23.0);
     for (int n = 0; n < 500; n++) cycle(7'($urandom(seed)));
 
-    if (cycles != 4900) failures++;
+    // frozen pointer, then rotation again from a reset
+    rotate = 1'b0;
+    for (int n = 0; n < 500; n++) cycle(7'($urandom(seed)));
+    for (m = 0; m <= 7; m++)
+      for (int n = 0; n < 10; n++) cycle(thermometer(m));
+    rotate = 1'b1;
+    phi1 = 1'b1;
+    #10;
+    apply_reset();
+    phi1 = 1'b0;
+    #(PERIOD - 23.0);
+    for (int n = 0; n < 500; n++) cycle(7'($urandom(seed)));
+
+    if (cycles != 5980) failures++;
     $display("cycles checked: %0d", cycles);
     $display("reset_unknowns = %0d", reset_unknowns);
     $display("failures = %0d", failures);

@@ -1,0 +1,75 @@
+`timescale 1ps / 1ps
+
+// The monitor is a second top-level module and reaches the logic through ludem_tb.
+module dwa_monitor;
+
+  int unsigned failures = 0;
+  int unsigned unknowns = 0;
+  int unsigned cycles = 0;
+  int uses[7];
+  int start = 0;
+  int count_last = 0;
+  int count;
+  logic [6:0] registered;
+  logic [6:0] expected = 7'd0;
+
+  function automatic int ones(input logic [6:0] value);
+    int n = 0;
+    for (int i = 0; i < 7; i++) n += value[i];
+    return n;
+  endfunction
+
+  function automatic logic [6:0] window(input int first, input int length);
+    logic [6:0] w = 7'd0;
+    for (int i = 0; i < length; i++) w[(first + i) % 7] = 1'b1;
+    return w;
+  endfunction
+
+  initial for (int i = 0; i < 7; i++) uses[i] = 0;
+
+  task automatic balance_check;
+    int low;
+    int high;
+    low = uses[0];
+    high = uses[0];
+    for (int i = 1; i < 7; i++) begin
+      if (uses[i] < low) low = uses[i];
+      if (uses[i] > high) high = uses[i];
+    end
+    if (high - low > 1) failures++;
+  endtask
+
+  always @(posedge ludem_tb.phi1) if (ludem_tb.rst_n === 1'b1) begin
+    registered = ludem_tb.dut.decision;
+    #1000;
+    cycles++;
+    if ($isunknown(ludem_tb.dut.selection) || $isunknown(ludem_tb.dut.code)) begin
+      unknowns++;
+      failures++;
+    end else begin
+      count = ones(registered);
+
+      // the pointer advances modulo 7 while rotating and sits at unit 0 when frozen
+      start = ludem_tb.dut.rotate ? (start + count_last) % 7 : 0;
+      expected = window(start, count);
+      if (ludem_tb.dut.code !== 3'(count)) failures++;
+      if (ludem_tb.dut.selection !== expected) failures++;
+      if (ludem_tb.dut.rotate) begin
+        for (int i = 0; i < 7; i++) uses[i] += expected[i];
+        balance_check();
+      end
+      count_last = count;
+    end
+  end
+
+  // the selection holds through phi2
+  always @(negedge ludem_tb.phi2e)
+    if (ludem_tb.rst_n === 1'b1 && cycles > 0 && ludem_tb.dut.selection !== expected) failures++;
+
+  final begin
+    $display("model_cycles = %0d", cycles);
+    $display("model_unknowns = %0d", unknowns);
+    $display("model_failures = %0d", failures);
+  end
+
+endmodule
