@@ -56,7 +56,7 @@ build/layout/%.gds: layout/%.py | layout-setup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TONE_RUN := build/signoff/ludem/spec/modulator_sine/tt/tone.txt
 
-.PHONY: setup sim test unit signoff switches comparator noise plots crossings offsets
+.PHONY: setup sim test unit signoff switches comparator decision flow noise plots crossings offsets
 
 setup:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
@@ -80,6 +80,12 @@ switches:
 
 comparator:
 	signoff sim signoff/ludem.toml comparator --corner tt --samples 30
+
+decision:
+	@for corner in tt ss_hot ss_cold ff_cold; do signoff sim signoff/ludem.toml decision --corner $$corner --out build/decision/$$corner || exit 1; done
+
+flow:
+	$(PYTHON) benches/flow.py
 
 noise: layout
 	signoff sim signoff/ludem.toml noise --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out build/noise

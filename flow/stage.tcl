@@ -1,0 +1,5 @@
+# The flow writes the SDC back out without its derates, so each step reads the committed one again.
+read_sdc $::env(LOGIC_SDC)
+
+# conb_1 beside some cells breaks npc.2, so it keeps one site free on each side
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1
