@@ -29,8 +29,13 @@ logic-bench: $(RTL_BUILD)/dwa_tb.vvp
 	done
 	@cat $(RTL_BUILD)/logic_bench.log
 
-overload:
-	$(PYTHON) model/overload.py --folder build/overload $(if $(BLOCKS),--blocks $(BLOCKS))
+# block runs at the four corners, then the model's DC sweep and overload bursts at each
+overload: layout logic
+	signoff sim signoff/ludem.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 4 --out build/overload/blocks
+	@status=0; for corner in tt ss_hot ss_cold ff_cold; do \
+		echo "$$corner:"; \
+		$(PYTHON) model/overload.py --blocks build/overload/blocks/spec/model/$$corner/blocks.json --folder build/overload/$$corner || status=1; \
+	done; exit $$status
 
 # ngspice lowers the case of sim_args, so the deck runs from the root with a lower-case path
 logic-cosim: $(RTL_BUILD)/dwa_cosim.vvp

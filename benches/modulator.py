@@ -9,7 +9,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import blocks  # noqa: E402
 import record  # noqa: E402
+import run  # noqa: E402
+import tone  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 LOGIC = ROOT / "build" / "rtl" / "dwa_cosim.vvp"
@@ -19,6 +23,7 @@ SETTLE = 16
 CYCLES = 80
 KIT_LIBRARY = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 INTEGRATOR = ("v(xdut.i1p)", "v(xdut.i1n)")
+STATES = (*INTEGRATOR, "v(xdut.qp)", "v(xdut.qn)")
 C1_RANGE = (0.4, 0.65)
 
 
@@ -130,14 +135,43 @@ def offset_bench():
     print(f"offset_pct_fs = {100 * offset / record.FULL_SCALE:.4f}")
 
 
+def model_start(table, vddd, start):
+    # The count registered at each phi1 edge replays the pointer, and I1 and Q are
+    # taken at the end of phi2 in the cycle before the start.
+    counts = record.codes_at(table, np.arange(start + 1), vddd)
+    raw = [(1 << int(count)) - 1 for count in counts]
+    i1 = float(record.integrator_at(table, [start - 1])[0])
+    q = float(record.quantizer_at(table, [start - 1])[0])
+    return {"raw": raw, "i1_v": i1, "q_v": q}
+
+
+def model_gap(table, vddd, vin_dc, folder, models):
+    # only the parts that set the mean code, with settling, noise and supply ideal
+    measured, _ = blocks.run(folder, models, blocks.MEAN_CODE_PARTS)
+    ideal = run.ideal_blocks()
+    values = run.parameters({**ideal, **measured, "ota1": {**ideal["ota1"], **measured["ota1"]},
+                             "ota2": {**ideal["ota2"], **measured["ota2"]}, **blocks.environment()})
+    stimulus = run.stimulus(dc_fs=vin_dc, cycles=CYCLES - SETTLE, start=model_start(table, vddd, SETTLE))
+    code, _, _ = run.run(values, stimulus, folder / "model")
+    transistors = record.codes_at(table, np.arange(SETTLE, CYCLES), vddd)
+    return 100.0 * abs(tone.weighted_mean_fs(code) - tone.weighted_mean_fs(transistors)), code
+
+
 def signoff_bench():
     folder, models, vddd = signoff_context()
     vin_dc = float(os.environ["SIGNOFF_VDC"])
-    table, seconds = simulate(deck(folder, models, CYCLES, vin_dc, 0, 1e3))
+    table, seconds = simulate(deck(folder, models, CYCLES, vin_dc, 0, 1e3, STATES))
     mean, error = mean_code_error(table, vin_dc, vddd, SETTLE, CYCLES - SETTLE)
     print(f"cycle_cpu_s = {seconds / CYCLES:.2f}")
     print(f"mean_code_fs = {mean:.5f}")
     print(f"error_pct_fs = {error:.4f}")
+
+    try:
+        gap, code = model_gap(table, vddd, vin_dc, folder, models)
+    except (RuntimeError, ValueError, run.ModelError) as error:
+        raise SystemExit(f"model run failed in {folder}: {error}")
+    print(f"model_mean_code_fs = {float(np.mean(tone.codes_to_fs(code))):.5f}")
+    print(f"model_gap_pct_fs = {gap:.4f}")
 
 
 def standalone(args):

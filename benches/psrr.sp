@@ -31,6 +31,17 @@ if $opgood = 1
 else
   echo "operating point off, no figure"
 end
+
+* both gains against frequency, for the datasheet's curve
+ac dec 10 1k 10meg
+let signal_gain = mag(v(i1p) - v(i1n))/mag(v(vrefp) - v(vrefn))
+wrdata psrr_signal.txt signal_gain
+alter vrefp_source acmag = 0
+alter vrefn_source acmag = 0
+alter vdda acmag = 1
+ac dec 10 1k 10meg
+let supply_gain = mag(v(i1p) - v(i1n))
+wrdata psrr_supply.txt supply_gain
 .endc
 
 .end

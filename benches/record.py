@@ -39,6 +39,11 @@ def inputs_at(table, cycles):
     return (sample(table, "v(vinp)", times) - sample(table, "v(vinn)", times)) / FULL_SCALE
 
 
+def quantizer_at(table, cycles):
+    times = np.asarray(cycles) * PERIOD + INTEGRATOR_OFFSET
+    return sample(table, "v(xdut.qp)", times) - sample(table, "v(xdut.qn)", times)
+
+
 def integrator_at(table, cycles):
     # I1 is read 1.5 ns before phi2e falls, when its charge is final and ahead of comparator kick-back
     times = np.asarray(cycles) * PERIOD + INTEGRATOR_OFFSET

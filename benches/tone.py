@@ -37,3 +37,16 @@ def tone_error_pct_fs(codes, inputs_fs, cycles_per_sample):
     output, _, _ = fit_tone(codes_to_fs(codes), cycles_per_sample)
     reference, _, _ = fit_tone(inputs_fs, cycles_per_sample)
     return 100.0 * abs(output - reference)
+
+
+def triangular_weights(count):
+    if count < 2 or count % 2:
+        raise ValueError("a triangular window needs an even count of at least 2")
+    half = np.arange(1, count // 2 + 1, dtype=float)
+    weights = np.concatenate([half, half[::-1]])
+    return weights / weights.sum()
+
+
+def weighted_mean_fs(codes):
+    levels = codes_to_fs(codes)
+    return float(np.dot(triangular_weights(levels.size), levels))

@@ -1,15 +1,3 @@
-"""Stability of the model at large DC inputs and its recovery from an overload burst.
-
-The loop is in regulation from a cycle on when, from that cycle to the end of the
-record, I1 and Q stay within 1.2 times the largest magnitudes that they reach at
-the same input without the burst, and every mean of 16 consecutive codes lies
-within 1/7 FS of the input. Recovery is counted in cycles from the first cycle
-after the burst. A DC input is stable when the mean of its codes after the first
-64 cycles lies within 0.5% FS of the input and neither integrator comes within
-10% of its OTA's swing, and the largest stable input is the largest swept level
-below which every level of either sign is stable.
-"""
-
 import argparse
 import sys
 from pathlib import Path
@@ -47,7 +35,10 @@ def dc_stable(parameters, dc_fs, folder):
     error = abs(np.mean(levels(code[SETTLE:])) - dc_fs)
     i1_peak = float(np.max(np.abs(i1[SETTLE:])))
     q_peak = float(np.max(np.abs(q[SETTLE:])))
-    bounded = i1_peak < SWING_MARGIN * parameters["ota1_swing_v"] and q_peak < SWING_MARGIN * parameters["ota2_swing_v"]
+
+    # Q may reach OTA2's swing above the outer thresholds, where every comparator has
+    # decided already, but I1 must stay clear of OTA1's or the loop loses charge.
+    bounded = i1_peak < SWING_MARGIN * parameters["ota1_swing_v"]
     return error <= MEAN_TOLERANCE_FS and bounded, bounded, i1_peak, q_peak
 
 
@@ -82,7 +73,30 @@ def recovery(parameters, burst_fs, folder, i1_limit, q_limit):
     return regulated_from(code[after:], i1[after:], q[after:], 0.0, i1_limit, q_limit)
 
 
+def worst_recovery(recoveries):
+    """Longest recovery over the bursts, or None when any burst never recovered."""
+    recoveries = list(recoveries)
+    if not recoveries:
+        raise ValueError("no burst was run")
+    if any(cycles is None for cycles in recoveries):
+        return None
+    return max(recoveries)
+
+
 def overload_figures(parameters, folder):
+    """Stability of the model at large DC inputs and its recovery from an overload burst.
+    
+    A DC input is stable when the mean of its codes after the first 64 cycles lies
+    within 0.5% FS of the input and I1 stays more than 10% inside OTA1's swing, and
+    the largest stable input is the largest swept level below which every level of
+    either sign is stable. The loop is in regulation from a cycle on when, from that
+    cycle to the end of the record, I1 and Q stay within 1.2 times the largest
+    magnitudes that they reach over the stable DC inputs, and every mean of 16
+    consecutive codes lies within 1/7 FS of the input. Recovery is counted in cycles
+    from the first cycle after the burst. The idle pattern at zero input depends on
+    the state that the loop starts from, so a range taken from one idle run is no
+    bound for another.
+    """
     folder = Path(folder)
     largest = 0.0
     bounded = True
@@ -93,25 +107,21 @@ def overload_figures(parameters, folder):
         if not all(result[0] for result in results):
             break
         largest = level
-        peaks = (max(result[2] for result in results), max(result[3] for result in results))
+        peaks = (max(peaks[0], *(result[2] for result in results)), max(peaks[1], *(result[3] for result in results)))
 
-    # normal ranges at the input that follows the burst
-    reference = run.stimulus(warmup_cycles=0, cycles=BURST_START + BURST_CYCLES + AFTER_BURST)
-    _, i1, q = run.run(parameters, reference, folder / "reference")
-    i1_limit = RANGE_MARGIN * float(np.max(np.abs(i1[SETTLE:])))
-    q_limit = RANGE_MARGIN * float(np.max(np.abs(q[SETTLE:])))
+    if largest == 0.0:
+        raise ValueError("no DC input is stable, so there is no normal range to recover to")
+    i1_limit = RANGE_MARGIN * peaks[0]
+    q_limit = RANGE_MARGIN * peaks[1]
 
-    cycles = []
-    for burst_fs in BURSTS_FS:
-        recovered = recovery(parameters, burst_fs, folder / "burst", i1_limit, q_limit)
-        if recovered is None:
-            bounded = False
-            recovered = AFTER_BURST
-        cycles.append(recovered)
+    recovered = worst_recovery(recovery(parameters, burst_fs, folder / "burst", i1_limit, q_limit) for burst_fs in BURSTS_FS)
+    if recovered is None:
+        bounded = False
+        recovered = AFTER_BURST
 
     return {
         "largest_stable_dc_fs": largest,
-        "recovery_cycles": max(cycles),
+        "recovery_cycles": recovered,
         "integrators_bounded": bounded,
         "i1_peak_v": peaks[0],
         "q_peak_v": peaks[1],

@@ -1,21 +1,3 @@
-"""Runs of the real-number model of LUDEM in Icarus Verilog.
-
-Cycle n begins at the phi1 edge on which the logic registers the raw comparator
-bits. The input is held over each cycle at its value for that cycle, sampled when
-phi1e falls. A record row holds the code registered at the start of the cycle and
-I1 and Q (differential volts) at the end of its phi2, the Q on which the next
-cycle's code is decided.
-
-A start replays a transistor run. With N = len(raw) - 1, the raw bits registered
-at the phi1 edges that start cycles 0 to N are forced to raw[0] to raw[N] (7-bit
-words, bit j from comparator j), so that the DWA pointer takes the same path.
-The state at the start of cycle N is I1 and Q as at the end of phi2 of cycle
-N - 1, loaded after the phi1 edge of cycle N. From the end of phi2 of cycle N the
-loop runs free, and codes from cycle N on are recorded (warmup_cycles is then
-ignored). The logic is out of reset from the edge of cycle 0 on, so a transistor
-run whose cycle-0 code comes from reset replays with raw[0] = 0.
-"""
-
 import argparse
 import json
 import math
@@ -320,7 +302,25 @@ def _execute(command, folder, log, timeout_s):
 
 
 def run(parameters, stimulus, folder, sources=()):
-    """Compile and run the model in folder, and return the recorded code, I1 and Q."""
+    """Compile and run the model in folder, and return the recorded code, I1 and Q.
+
+    Runs of the real-number model of LUDEM in Icarus Verilog.
+    
+    Cycle n begins at the phi1 edge on which the logic registers the raw comparator
+    bits. The input is held over each cycle at its value for that cycle, sampled when
+    phi1e falls. A record row holds the code registered at the start of the cycle and
+    I1 and Q (differential volts) at the end of its phi2, the Q on which the next
+    cycle's code is decided.
+    
+    A start replays a transistor run. With N = len(raw) - 1, the raw bits registered
+    at the phi1 edges that start cycles 0 to N are forced to raw[0] to raw[N] (7-bit
+    words, bit j from comparator j), so that the DWA pointer takes the same path.
+    The state at the start of cycle N is I1 and Q as at the end of phi2 of cycle
+    N - 1, loaded after the phi1 edge of cycle N. From the end of phi2 of cycle N the
+    loop runs free, and codes from cycle N on are recorded (warmup_cycles is then
+    ignored). The logic is out of reset from the edge of cycle 0 on, so a transistor
+    run whose cycle-0 code comes from reset replays with raw[0] = 0.
+    """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     text = _parameter_file(parameters)

@@ -267,3 +267,13 @@ def test_regulation_never_reached():
     i1 = np.full(len(code), 0.05)
     i1[-1] = 1.0
     assert overload.regulated_from(code, i1, np.zeros(len(code)), 0.0, 0.1, 0.2) is None
+
+
+@pytest.mark.parametrize("recoveries, expected", [([3, 9], 9), ([9, 3], 9), ([None, 2], None), ([2, None], None)])
+def test_worst_recovery_over_the_bursts(recoveries, expected):
+    assert overload.worst_recovery(recoveries) == expected
+
+
+def test_worst_recovery_needs_a_burst():
+    with pytest.raises(ValueError):
+        overload.worst_recovery([])

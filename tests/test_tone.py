@@ -66,3 +66,29 @@ def test_codes_out_of_range_fail(bad):
 def test_frequency_outside_band_fails():
     with pytest.raises(ValueError):
         tone.fit_tone(np.zeros(64), 0.6)
+
+
+def test_triangular_weights_rise_to_the_middle():
+    weights = tone.triangular_weights(64)
+    assert weights.sum() == pytest.approx(1)
+    assert weights[0] == pytest.approx(1 / 1056)
+    assert weights[31] == weights[32] == pytest.approx(32 / 1056)
+    assert np.all(weights == weights[::-1])
+
+
+def test_weighted_mean_favours_the_middle():
+    codes = np.full(64, 4)
+    codes[0] = 7
+    codes[32] = 7
+    # an end code counts 1/1056 and a middle code 32/1056, each 6/7 FS above 1/7 FS
+    mean = tone.weighted_mean_fs(codes)
+    assert mean == pytest.approx(1 / 7 + 6 / 7 * 33 / 1056, abs=1e-12)
+    codes[0], codes[32] = 4, 4
+    codes[1] = 7
+    assert tone.weighted_mean_fs(codes) == pytest.approx(1 / 7 + 6 / 7 * 2 / 1056, abs=1e-12)
+
+
+@pytest.mark.parametrize("bad", [[], [3], [1, 2, 3], [1, 9]])
+def test_weighted_mean_refuses_short_odd_or_bad_records(bad):
+    with pytest.raises(ValueError):
+        tone.weighted_mean_fs(bad)
