@@ -109,6 +109,7 @@ if dynamics = 1
   ac lin 1 1 1
   let gain_edge = mag((v(i1n) - v(i1p))/(v(sum1p) - v(sum1n)))
   echo "gain_at_range = $&gain_edge"
+  set range_gain = "$&gain_edge"
   repeat 9
     let middle = ($low + $high)/2
     set middle = "$&middle"
@@ -125,6 +126,29 @@ if dynamics = 1
   end
   let swing = ($low + $high)/2
   echo "swing = $&swing"
+
+  * limit, where the gain falls to a tenth, or the end of the search
+  set low = $&swing
+  set high = 1.2
+  if $range_gain > $gain/10
+    set low = 1.2
+  end
+  repeat 7
+    let middle = ($low + $high)/2
+    set middle = "$&middle"
+    let shift = 0.4 + $middle/2
+    alter vdcp dc = $&shift
+    let shift = 0.4 - $middle/2
+    alter vdcn dc = $&shift
+    ac lin 1 1 1
+    if mag((v(i1n) - v(i1p))/(v(sum1p) - v(sum1n))) > $gain/10
+      set low = $middle
+    else
+      set high = $middle
+    end
+  end
+  let limit = ($low + $high)/2
+  echo "limit = $&limit"
   alter vdcp dc = 0.4
   alter vdcn dc = 0.4
   alter vdcp acmag = 0

@@ -284,7 +284,7 @@ def ota1(runner, caps, dynamics, coupling):
     text = runner.deck("ota1", parameters, [f"dynamics={int(dynamics)}", f"coupling={int(coupling)}"])
     names = ["output_cm", "output_difference", "summing_cm", "gain"]
     names += ["supply_gain", "cs_ci1_ratio"] if coupling else []
-    names += ["gain_at_range", "swing"] if dynamics else []
+    names += ["gain_at_range", "swing", "limit"] if dynamics else []
     figures = read_figures(text, names)
     check_operating_point("ota1", figures)
     result = {"gain": figures["gain"]}
@@ -301,7 +301,7 @@ def ota2(runner, dynamics, operation):
     controls = [f"dynamics={int(dynamics)}", f"operation={int(operation)}", f"cycles={CLOCKED_CYCLES}"]
     text = runner.deck("ota2", controls=controls)
     names = ["output_cm", "output_difference", "summing_cm", "gain", "output_resistance"]
-    names += ["gain_at_range", "swing"] if dynamics else []
+    names += ["gain_at_range", "swing", "limit"] if dynamics else []
     figures = read_figures(text, names)
     check_operating_point("ota2", figures)
     result = {"gain": figures["gain"], "output_resistance": figures["output_resistance"]}
@@ -324,6 +324,7 @@ def amplifier_dynamics(table, positive, negative, figures):
         "tau_s": step_time_constant(time, output, *SMALL_STEP),
         "slew_v_per_s": slew_rate(time, output, *LARGE_STEP),
         "swing_v": figures["swing"],
+        "limit_v": figures["limit"],
     }
 
 
@@ -394,7 +395,9 @@ def check_complete(blocks):
     for side in "pn":
         numbers(blocks["units_f"][side], UNITS)
     for key, extra in (("ota1", []), ("ota2", ["output_cm_v"])):
-        numbers([blocks[key][name] for name in ["gain", "tau_s", "slew_v_per_s", "swing_v", *extra]])
+        numbers([blocks[key][name] for name in ["gain", "tau_s", "slew_v_per_s", "swing_v", "limit_v", *extra]])
+        if not blocks[key]["limit_v"] >= blocks[key]["swing_v"]:
+            raise ValueError(f"{key} limit lies below its swing")
     numbers(blocks["thresholds_v"], COMPARATORS)
     numbers(blocks["threshold_cm_gain"], COMPARATORS)
     numbers(blocks["vdda_coupling"])

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the specification, the plan and the locked limits. They worked concrete cases through it by hand and reported only faults that they could show. A second reading of the plan later added three cases (rows 11 to 13), and the first transistor-level cut and the review of its landing added rows 14 to 21. Each row gives the failing case, its severity, the fix and the test or run that covers it. Where the covering part is not built yet, the row says so, and the part stands in the pending list of the sign-off.
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the specification, the plan and the locked limits. They worked concrete cases through it by hand and reported only faults that they could show. A second reading of the plan later added three cases (rows 11 to 13), and the first transistor-level cut and the review of its landing added rows 14 to 21. Each row gives the failing case, its severity, the fix and the test or run that covers it. The real-number model and the logic's flow, built last, added row 22.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Counting, adding and rotating between the comparator decision and phi1 takes about 5.3 ns of sky130hd gates at the slow corner, which no transistor bench sees because d_cosim runs with zero delay.
      - serious
      - The logic registers only the raw comparator bits at phi1, and count, DAC bits and pointer follow during phi1 with 62 ns to spare. The comparators hold their decision, so no SR latch is needed.
-     - ``logic`` bench now. The ``flow_setup`` row with constrained port delays is not built yet and stands in the pending list.
+     - ``flow_setup`` and ``flow_hold`` rows (``flow`` bench, OpenROAD on sky130hd at slow and fast corners with 5% derate). The raw bits arrive 117.5 ns plus the slowest decision of ``make decision`` (2.89 ns at ss_cold with 1 mV of overdrive) after phi1 rises, and the DAC bits must settle 62.5 ns after it.
    * - 6
      - CI time: 600 MOSFETs at about 35 us per MOSFET and timepoint give 6 to 10 s a cycle, so the tone run can pass a 30-minute bench limit.
      - serious
@@ -46,12 +46,12 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Model agreement on a plain 64-code mean: one code is 0.45% FS and the end terms of a second-order loop reach 0.89% FS, so two correct runs can differ by more than 0.5% FS.
      - serious
      - The model starts from the transistor run's integrator states at cycle 16, and both are compared on a triangular (sinc2) weighted mean of the same codes.
-     - ``model_agreement`` row. The model is not built yet and stands in the pending list.
+     - ``model_agreement`` row: ``modulator_dc`` runs the model from the transistor run's I1, Q and replayed pointer at cycle 16, with unit capacitances, thresholds and OTA gains from its own block runs.
    * - 8
      - At -3 dBFS the quantizer input can reach 1.138 FS against a 1.143 FS no-overload bound, so a 10 mV comparator offset sigma overloads the loop.
      - minor
      - Comparator offset sigma of at most 5 mV, and the model shows stability to 0.9 FS and recovery within 20 cycles.
-     - ``comparator`` bench (``make comparator``): offset sigma of 4.7 mV for the outer comparator and 3.1 mV for the middle one over 30 samples at tt (schematic). The outer threshold also sits about 15 mV high with a 1 kOhm source, which the model must carry. The model checks of stability and recovery are not built yet.
+     - ``comparator`` bench (``make comparator``): offset sigma of 4.7 mV for the outer comparator and 3.1 mV for the middle one over 30 samples at tt (schematic). The model carries each threshold from the block runs of its corner and sample. ``make overload`` runs the model with the block runs of each corner: stable to 0.9 FS, back in regulation within 3 cycles of a burst at 1.5 FS (model).
    * - 9
      - In phi1 the feedback factor of OTA1 rises to 0.86, so a 60 degree margin in phi2 leaves about 45 degrees in phi1 and OTA1 rings when Cs2 connects.
      - minor
@@ -61,7 +61,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The noise budget understated quantization noise (50 uVrms, not 45 uVrms) and OTA1 thermal noise sampled in phase 2.
      - minor
      - Budget corrected to 67 uVrms in total (75.5 dB), with OTA1 flicker bounded from ``.noise`` and marked as an estimate.
-     - Model noise terms, not built yet.
+     - ``sndr`` row: the model draws kT/C of the DAC units and Cs2 and OTA1's thermal and flicker noise (sized from ``make noise``, an estimate) from a seeded generator. The noise budget of the datasheet stands beside the model's SNDR.
    * - 11
      - In the AC benches the 1 GOhm paths across Ci1 and Ci2 rest the OTA inputs at the output voltage (0.9 V) instead of 0.5 V. At ss_cold the PMOS pair and its tail then have 0.72 V of headroom instead of 1.12 V, so margin and PSRR are judged at the wrong operating point.
      - serious
@@ -76,7 +76,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - A -3 dBFS tone at 62.5 kHz puts the third and higher harmonics outside the 125 kHz band, so SNDR and SFDR can pass with distortion.
      - serious
      - The model's SNDR, SFDR and frozen-pointer runs use a coherent tone in bin 61 of 2^15 codes (about 14.9 kHz), so harmonics 2 to 8 fall in band.
-     - Model bench, not built yet and in the pending list.
+     - ``sndr``, ``sfdr`` and ``ripple_spur`` rows and the ``frozen_pointer`` row of the ``logic`` bench.
    * - 14
      - The plan connected Cff from each side of the first integrator to the same side of the second. An unswitched capacitor into a virtual ground inverts, so the loop gain became (3 - 2z)/(z - 1)^2 and both NTF poles sat at z = 2.
      - serious
@@ -96,7 +96,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - OTA2's output common mode starts at 0.75 V and takes about 16 cycles to settle 22 mV below VCM, and an outer comparator's threshold moves 0.85 mV per mV of common-mode difference between its signal and reference pairs.
      - minor
      - The model carries Q's common mode and the thresholds it gives at each corner.
-     - Model bench, not built yet and in the pending list. Start-up is covered by the 16 settling cycles of ``dc_accuracy``.
+     - ``model`` bench: the comparator block run finds each threshold at Q's common mode from the OTA2 block run and at VCM, and the model takes both. Start-up is covered by the 16 settling cycles of ``dc_accuracy``.
    * - 18
      - OTA1's flicker noise in band is set by its NMOS folding sources more than by its input pair.
      - minor
@@ -111,9 +111,14 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Once ota1 and the DAC are drawn, every bench simulates their extraction, so a fault planted in their schematics changes no figure.
      - serious
      - The layout fault is a patch to the ota1 layout script that LVS must catch, and the model-moving circuit fault goes into a cell that stays schematic.
-     - ``[[fault]]`` of ``signoff/ota1.toml``. The model fault is not built yet and is in the pending list.
+     - ``[[fault]]`` of ``signoff/ota1.toml``, and ``cs2_doubled`` in ``signoff/ludem.toml``, which draws Cs2 in int2_net at twice its area and must fail the ``sndr`` row through the capacitor block run (63.8 dB at tt in a ``signoff sim`` run of the patched tree).
    * - 21
      - The ideal loop of the tone-fit test quantizes Q in steps of 2/7 FS (k = 1), while the circuit's thresholds lie every 1/7 FS (k = 2). A model copied from it would understate SNDR by about 4.6 dB at bin 61 of 2^15 codes.
      - minor
      - The model takes the circuit's thresholds.
-     - Model bench, not built yet and in the pending list.
+     - ``sndr`` row: the model's comparators take the thresholds of the comparator block run.
+   * - 22
+     - Q's common mode settles 36 to 44 mV below VCM at every corner (the switched-capacitor CMFB of OTA2). The signal pairs of the comparators then run at a lower overdrive than their reference pairs, so every threshold but the middle one sits about 16% wide (405 mV against 343 mV for the outer ones at tt) and the quantizer gain is about 1.7 instead of 2.
+     - minor
+     - None. Every row holds with the wider thresholds, which the block runs measure and the model carries. In the model at tt and ss_hot, Q centred on VCM would give 76.6 and 75.4 dB against 74.8 and 74.1 dB.
+     - ``model`` bench (the comparator block run at Q's common mode) and the ``sndr`` row.

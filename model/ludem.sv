@@ -44,10 +44,12 @@ module ludem_model #(
   parameter real ota1_tau_s = 0.5e-9,
   parameter real ota1_slew_v_per_s = 1.0e10,
   parameter real ota1_swing_v = 1.2,
+  parameter real ota1_limit_v = 1.2,
   parameter real ota2_gain = 1.0e6,
   parameter real ota2_tau_s = 0.5e-9,
   parameter real ota2_slew_v_per_s = 1.0e10,
   parameter real ota2_swing_v = 1.2,
+  parameter real ota2_limit_v = 1.2,
 
   // comparators, differential threshold with Q's common mode at vcm_v
   parameter real threshold0_v = -0.3428571428571429,
@@ -192,14 +194,14 @@ module ludem_model #(
     return linear * $exp(-(time_s - slewing_s) / tau_s) / size;
   endfunction
 
-  // output stops at the swing
-  task automatic limit(inout real side_p, inout real side_n, input real swing_v);
+  // output stops where the gain has fallen to a tenth
+  task automatic limit(inout real side_p, inout real side_n, input real limit_v);
     real difference;
     real common;
     difference = side_p - side_n;
-    if (difference > swing_v || difference < -swing_v) begin
+    if (difference > limit_v || difference < -limit_v) begin
       common = 0.5 * (side_p + side_n);
-      difference = (difference > 0.0) ? swing_v : -swing_v;
+      difference = (difference > 0.0) ? limit_v : -limit_v;
       side_p = common + 0.5 * difference;
       side_n = common - 0.5 * difference;
     end
@@ -333,7 +335,7 @@ module ludem_model #(
                    ota1_swing_v);
     target_p = balance(out1_p, charge_p, integrator1_p_f, 0.0, sampled_p_f, gain);
     target_n = balance(out1_n, charge_n, integrator1_n_f, 0.0, sampled_n_f, gain);
-    limit(target_p, target_n, ota1_swing_v);
+    limit(target_p, target_n, ota1_limit_v);
     left = unsettled(target_p - target_n - (out1_p - out1_n), ota1_tau_s, ota1_slew_v_per_s, time_s);
     start_p = out1_p;
     start_n = out1_n;
@@ -351,7 +353,7 @@ module ludem_model #(
                    ota2_swing_v);
     target_p = balance(out2_p, charge_p, integrator2_p_f, feedforward_p_f, sample2_p_f, gain);
     target_n = balance(out2_n, charge_n, integrator2_n_f, feedforward_n_f, sample2_n_f, gain);
-    limit(target_p, target_n, ota2_swing_v);
+    limit(target_p, target_n, ota2_limit_v);
     left = unsettled(target_p - target_n - (out2_p - out2_n), ota2_tau_s, ota2_slew_v_per_s, time_s);
     out2_p = target_p - left * (target_p - out2_p);
     out2_n = target_n - left * (target_n - out2_n);

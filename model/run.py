@@ -61,7 +61,7 @@ MODEL_PARAMETERS = (
     ["vrefp_v", "vrefn_v", "vcm_v", "vdda_nominal_v", "temperature_k"]
     + [f"unit_{side}{i}_f" for side in "pn" for i in range(UNITS)]
     + [f"{name}_{side}_f" for name in ("integrator1", "sample2", "feedforward", "integrator2") for side in "pn"]
-    + [f"ota{k}_{name}" for k in (1, 2) for name in ("gain", "tau_s", "slew_v_per_s", "swing_v")]
+    + [f"ota{k}_{name}" for k in (1, 2) for name in ("gain", "tau_s", "slew_v_per_s", "swing_v", "limit_v")]
     + [f"threshold{j}_v" for j in range(UNITS)]
     + [f"threshold_cm_gain{j}_v_per_v" for j in range(UNITS)]
     + ["q_cm_v", "vdda_coupling_v_per_v", "ota1_thermal_inband_v", "ota1_flicker_inband_v"]
@@ -79,7 +79,7 @@ def ideal_thresholds():
 def ideal_blocks(mismatch_sigma=0.0, seed=1):
     rng = np.random.default_rng(seed)
     units = 200e-15 * (1 + mismatch_sigma * rng.standard_normal((2, UNITS)))
-    amplifier = {"gain": 1e6, "tau_s": 0.1e-9, "slew_v_per_s": 1e12, "swing_v": 1.6}
+    amplifier = {"gain": 1e6, "tau_s": 0.1e-9, "slew_v_per_s": 1e12, "swing_v": 1.6, "limit_v": 1.6}
     return {
         "corner": "tt",
         "temperature_c": 27.0,
@@ -150,7 +150,7 @@ def parameters(blocks, noise_uv=None):
         if not isinstance(amplifier, dict):
             raise ValueError(f"blocks: ota{k} is missing")
         result[f"ota{k}_gain"] = _number(amplifier.get("gain"), f"ota{k}.gain", 1)
-        for name in ("tau_s", "slew_v_per_s", "swing_v"):
+        for name in ("tau_s", "slew_v_per_s", "swing_v", "limit_v"):
             result[f"ota{k}_{name}"] = _number(amplifier.get(name), f"ota{k}.{name}", 0)
     q_cm = _number(blocks["ota2"].get("output_cm_v"), "ota2.output_cm_v", 0)
     result["q_cm_v"] = q_cm

@@ -245,8 +245,8 @@ def complete():
         "sample2_f": {"p": 1.24e-13, "n": 1.239e-13},
         "feedforward_f": {"p": 2.48e-13, "n": 2.477e-13},
         "integrator2_f": {"p": 1.24e-13, "n": 1.238e-13},
-        "ota1": {"gain": 567.1, "tau_s": 3.52e-9, "slew_v_per_s": 8.16e7, "swing_v": 0.575},
-        "ota2": {"gain": 103.5, "tau_s": 9.33e-9, "slew_v_per_s": 7.98e7, "swing_v": 0.667, "output_cm_v": 0.8585},
+        "ota1": {"gain": 567.1, "tau_s": 3.52e-9, "slew_v_per_s": 8.16e7, "swing_v": 0.575, "limit_v": 0.71},
+        "ota2": {"gain": 103.5, "tau_s": 9.33e-9, "slew_v_per_s": 7.98e7, "swing_v": 0.667, "limit_v": 0.78, "output_cm_v": 0.8585},
         "thresholds_v": list(FIRST),
         "threshold_cm_gain": [1.21, 0.70, 0.32, 0.01, -0.32, -0.70, -1.21],
         "vdda_coupling": 8.3e-5,
@@ -295,3 +295,10 @@ def test_missing_record_raises(tmp_path):
 def test_unknown_part_is_refused(tmp_path):
     with pytest.raises(ValueError, match="parts"):
         blocks.run(tmp_path, [], ["capacitors", "noise"])
+
+
+def test_limit_below_swing_fails(tmp_path):
+    document = complete()
+    document["ota2"]["limit_v"] = 0.5
+    with pytest.raises(ValueError):
+        blocks.write_blocks(tmp_path / "blocks.json", document, {"corner": "tt", "temperature_c": 27.0, "seed": None})

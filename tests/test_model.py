@@ -165,9 +165,9 @@ def test_settling_and_slewing(folder):
     assert stopped[0] == pytest.approx(math.copysign(1e7 * PERIOD_SETTLE_S, step), rel=1e-6)
 
 
-def test_swing_clips_i1(folder):
+def test_limit_clips_i1(folder):
     blocks = distinct_blocks()
-    blocks["ota1"]["swing_v"] = 0.3
+    blocks["ota1"]["limit_v"] = 0.3
     _, i1, _ = run.run(run.parameters(blocks), forced_start(0, 0.5), folder)
     assert i1[0] == pytest.approx(0.3, rel=1e-6)
 
