@@ -15,9 +15,9 @@ $(RTL_BUILD)/dwa_cosim.vvp: rtl/dwa_cosim.sv $(RTL)
 	@mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -o $@ rtl/dwa_cosim.sv $(RTL)
 
-$(RTL_BUILD)/dwa_tb.vvp: tests/logic/dwa_tb.sv $(RTL)
+$(RTL_BUILD)/dwa_tb.vvp: tests/logic/dwa_tb.sv tests/logic/dwa_reference.svh $(RTL)
 	@mkdir -p $(RTL_BUILD)
-	$(IVERILOG) -g2012 -Wall -o $@ tests/logic/dwa_tb.sv $(RTL)
+	$(IVERILOG) -g2012 -grelative-include -Wall -o $@ tests/logic/dwa_tb.sv $(RTL)
 
 # the logic on its own, then around the model with the pointer rotating and frozen
 LOGIC_FIGURES := reset_unknowns failures frozen_sfdr_loss_db
@@ -59,9 +59,8 @@ build/layout/%.gds: layout/%.py | layout-setup
 
 # modulator runs and sign-off
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TONE_RUN := build/signoff/ludem/spec/modulator_sine/tt/tone.txt
 
-.PHONY: setup sim test unit signoff switches comparator decision flow noise plots crossings offsets
+.PHONY: setup sim test unit signoff switches comparator decision flow noise plots crossings offsets transfer
 
 setup:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
@@ -95,11 +94,21 @@ flow:
 noise: layout
 	signoff sim signoff/ludem.toml noise --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out build/noise
 
+# curves of the datasheet, from the last sign-off run (RUN) and the model
+RUN ?= build/signoff/ludem/spec
+
 plots: layout
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
-	$(PYTHON) benches/plot_tone.py $(TONE_RUN) doc/tone_codes.png
+	$(PYTHON) benches/plot_tone.py $(RUN)/modulator_sine/tt/tone.txt doc/tone_codes.png
+	$(PYTHON) benches/plot_transfer.py doc/dc_transfer.png $(RUN)/modulator_dc build/transfer/spec/modulator_dc
+	$(PYTHON) benches/plot_psrr.py doc/psrr.png "sample 5=$(RUN)/psrr/tt_sample_5" "sample 1=$(RUN)/psrr/tt_sample_1" "sample 9=$(RUN)/psrr/tt_sample_9"
+	$(PYTHON) benches/plot_model.py $(RUN)/model/tt/blocks.json doc/model_spectrum.png doc/model_levels.png
 	$(PYTHON_EXE) layout/plot.py build/layout/ota1.gds doc/ota1_layout.png
 	$(PYTHON_EXE) layout/plot.py build/layout/dac.gds doc/dac_layout.png
+
+# the transistor-level DC transfer at tt between the inputs of the dc_accuracy row
+transfer: layout logic
+	signoff sim signoff/ludem.toml modulator_dc --corner tt --at vdc=-0.9,-0.75,-0.25,0.25,0.75,0.9 -j 6 --out build/transfer
 
 offsets: logic
 	signoff sim signoff/ludem.toml offset --corner tt --samples 5 -j 5 --out build/offsets

@@ -36,7 +36,7 @@ def plot_spectrum(levels, label, output):
     axis.set_xlim(frequency[1], spectrum.SAMPLE_HZ / 2)
     axis.set_ylim(-160, 5)
     axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("power (dBFS)")
+    axis.set_ylabel("power per bin (dBFS)")
     axis.set_title(f"-3 dBFS tone, 2^15 codes ({label}): SNDR {sndr:.1f} dB, SFDR {sfdr:.1f} dBc", fontsize=9)
     axis.grid(True, which="major", linewidth=0.3)
     figure.tight_layout()

@@ -51,7 +51,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - At -3 dBFS the quantizer input can reach 1.138 FS against a 1.143 FS no-overload bound, so a 10 mV comparator offset sigma overloads the loop.
      - minor
      - Comparator offset sigma of at most 5 mV, and the model shows stability to 0.9 FS and recovery within 20 cycles.
-     - ``comparator`` bench (``make comparator``): offset sigma of 4.7 mV for the outer comparator and 3.1 mV for the middle one over 30 samples at tt (schematic). The model carries each threshold from the block runs of its corner and sample. ``make overload`` runs the model with the block runs of each corner: stable to 0.9 FS, back in regulation within 3 cycles of a burst at 1.5 FS (model).
+     - ``comparator`` bench (``make comparator``): offset sigma of 4.7 mV for the outer comparator and 3.1 mV for the middle one over 30 samples at tt (schematic). The model carries each threshold from the block runs of its corner and sample. ``make overload`` runs the model with the block runs of each corner: stable to 0.9 FS, back in regulation within 5 cycles of a burst at 1.5 FS (model).
    * - 9
      - In phi1 the feedback factor of OTA1 rises to 0.86, so a 60 degree margin in phi2 leaves about 45 degrees in phi1 and OTA1 rings when Cs2 connects.
      - minor
@@ -118,7 +118,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The model takes the circuit's thresholds.
      - ``sndr`` row: the model's comparators take the thresholds of the comparator block run.
    * - 22
-     - Q's common mode settles 36 to 44 mV below VCM at every corner (the switched-capacitor CMFB of OTA2). The signal pairs of the comparators then run at a lower overdrive than their reference pairs, so every threshold but the middle one sits about 16% wide (405 mV against 343 mV for the outer ones at tt) and the quantizer gain is about 1.7 instead of 2.
+     - Q's common mode settles 36 to 44 mV below VCM at every corner (the switched-capacitor CMFB of OTA2). The signal pairs of the comparators then run at a lower overdrive than their reference pairs, so every threshold but the middle one sits about 16% wide (405.5 mV against 342.9 mV for the outer ones at tt) and the quantizer gain is about 1.7 instead of 2.
      - minor
-     - None. Every row holds with the wider thresholds, which the block runs measure and the model carries. In the model at tt and ss_hot, Q centred on VCM would give 76.6 and 75.4 dB against 74.8 and 74.1 dB.
+     - None. Every row holds with the wider thresholds, which the block runs measure and the model carries. With the block runs of the last CI run, the model with Q centred on VCM gives 76.1 dB at tt and 75.5 dB at ss_hot, against 75.7 and 73.0 dB with Q where it settles.
      - ``model`` bench (the comparator block run at Q's common mode) and the ``sndr`` row.

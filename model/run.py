@@ -331,7 +331,7 @@ def run(parameters, stimulus, folder, sources=()):
     if raw is not None:
         (folder / RAW_FILE).write_text("".join(f"{word:02x}\n" for word in raw))
 
-    command = ["iverilog", "-g2012", "-Wall", "-I", str(folder), "-o", str(folder / "model.vvp")]
+    command = ["iverilog", "-g2012", "-grelative-include", "-Wall", "-I", str(folder), "-o", str(folder / "model.vvp")]
     command += [f"-Pludem_tb.{name}={value}" for name, value in defines.items()]
     command += [str(source) for source in [*SOURCES, *sources]]
     log = folder / "model.log"

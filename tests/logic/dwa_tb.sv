@@ -33,17 +33,7 @@ module dwa_tb;
   logic [6:0] registered = 7'd0;
   bit checking = 1'b0;
 
-  function automatic int ones(input logic [6:0] value);
-    int n = 0;
-    for (int i = 0; i < 7; i++) n += value[i];
-    return n;
-  endfunction
-
-  function automatic logic [6:0] window(input int first, input int length);
-    logic [6:0] w = 7'd0;
-    for (int i = 0; i < length; i++) w[(first + i) % 7] = 1'b1;
-    return w;
-  endfunction
+`include "dwa_reference.svh"
 
   function automatic logic [6:0] thermometer(input int m);
     return 7'((8'd1 << m) - 8'd1);
@@ -119,6 +109,15 @@ module dwa_tb;
     rst_n = 1'b1;
   endtask
 
+  // asynchronous reset in the middle of phi1, then the rest of the period
+  task automatic reset_within_phi1;
+    phi1 = 1'b1;
+    #10;
+    apply_reset();
+    phi1 = 1'b0;
+    #(PERIOD - 23.0);
+  endtask
+
   logic [6:0] value;
   int m;
 
@@ -154,12 +153,7 @@ module dwa_tb;
     // slow ramp of the count
     for (int n = 0; n < 700; n++) cycle(thermometer((n / 25) % 8));
 
-    // asynchronous reset in the middle of phi1
-    phi1 = 1'b1;
-    #10;
-    apply_reset();
-    phi1 = 1'b0;
-    #(PERIOD - 23.0);
+    reset_within_phi1();
     for (int n = 0; n < 500; n++) cycle(7'($urandom(seed)));
 
     // frozen pointer, then rotation again from a reset
@@ -168,11 +162,7 @@ module dwa_tb;
     for (m = 0; m <= 7; m++)
       for (int n = 0; n < 10; n++) cycle(thermometer(m));
     rotate = 1'b1;
-    phi1 = 1'b1;
-    #10;
-    apply_reset();
-    phi1 = 1'b0;
-    #(PERIOD - 23.0);
+    reset_within_phi1();
     for (int n = 0; n < 500; n++) cycle(7'($urandom(seed)));
 
     if (cycles != 5980) failures++;

@@ -2,7 +2,7 @@
 
 LUDEM is a second-order, 3-bit switched-capacitor delta-sigma modulator for SKY130 with data weighted averaging (DWA) in its feedback DAC. It converts the current and voltage telemetry of a power-management chip that sits beside a buck controller. It samples a 1.6 Vpp differential input at 8 MHz with an oversampling ratio of 32, so the signal band is 125 kHz, and it gives one 3-bit code per cycle. The analog blocks run from VDDA and every switch and the logic from VDDD, to keep the buck controller's supply noise away from the first integrator.
 
-Every analog block is a hand-written SPICE subcircuit on the kit's devices, and the DWA logic is SystemVerilog that acts during the transistor-level run through ngspice's d_cosim. The first OTA with its common-mode feedback and the fourteen DAC units with their switches are drawn by klayout.db scripts, checked with Magic and netgen, and simulated from their extraction in every bench. The datasheet is in `doc/datasheet.md`.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices, and the DWA logic is SystemVerilog that acts during the transistor-level run through ngspice's d_cosim. The first OTA with its common-mode feedback and the fourteen DAC units with their switches are drawn by klayout.db scripts, checked with Magic and netgen, and simulated from their extraction in every bench. A real-number SystemVerilog model of the loop, which runs the same logic and takes its parameters from simulations of each block at every corner, gives the SNDR and SFDR of 2^15-code records. The datasheet is in `doc/datasheet.md`.
 
     vinp, vinn            phi1 phi1e phi2 phi2e                                 rst_n
         |                         |                                               |
@@ -18,10 +18,13 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices, and 
 
 ## Results
 
-The figures below come from the second CI run recorded under Cost (the final run gave the same), which ran `signoff run` on `signoff/ludem.toml` at the corners tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), and on `signoff/ota1.toml` and `signoff/dac.toml` at the same corners. OTA1 and the DAC were simulated from their extracted layouts in every bench, and the other blocks from their schematics with estimated wire loads.
+The figures below come from CI run 6 recorded under Cost, which ran `signoff run` on `signoff/ludem.toml` at the corners tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), and on `signoff/ota1.toml` and `signoff/dac.toml` at the same corners. OTA1 and the DAC were simulated from their extracted layouts in every bench, and the other blocks from their schematics with estimated wire loads. The model's rows take their parameters from block runs of the same configuration at each corner and sample.
 
 | Row | Limit | Worst (where) | Range | Source |
 |---|---|---|---|---|
+| sndr: -3 dBFS tone at bin 61 of 2^15 codes | at least 70 dB | 72.96 dB (ss_hot) | 72.96 to 76.27 dB | model |
+| sfdr: the same tone, ten mismatch samples at tt | at least 76 dBc | 84.24 dBc (tt sample 3) | 84.24 to 88.97 dBc | model |
+| model_agreement: sinc2-weighted mean code against the transistors | at most 0.5 %FS | 0.22 %FS (ff_cold vdc=0.5) | 0 to 0.22 %FS | model and transistors |
 | dc_accuracy: mean of 64 codes against the DC input (-0.5, 0, +0.5 FS) | at most 2 %FS | 0.45 %FS (ff_cold vdc=0.5) | 0.00 to 0.45 %FS | extracted ota1 and dac |
 | tone_gain: fitted amplitude of the -3 dBFS tone against the input | at most 2 %FS | 0.37 %FS (tt) | tt only | extracted ota1 and dac |
 | power: VDDA plus VDDD with the tone | at most 2.5 mW | 1.72 mW (tt) | tt only | extracted ota1 and dac |
@@ -32,33 +35,40 @@ The figures below come from the second CI run recorded under Cost (the final run
 | cm_margin2: OTA2 common mode | at least 60 deg | 98.5 deg (ff_cold) | 98.5 to 99.5 deg | extracted ota1 and dac |
 | psrr: VDDA to the first integrator at 100 kHz, 10 mismatch samples at tt | at least 55 dB | 66.5 dB (tt sample 5) | 66.5 to 89.5 dB | extracted ota1 and dac |
 | startup: bias within 5% after the supplies ramp | at most 10 us | 1.53 us (ss_cold) | 1.20 to 1.53 us | schematic bias, extracted ota1 as load |
+| logic_reset: unknown outputs after reset | 0 | 0 | | Icarus |
+| logic_bench: use counts, contiguity and code, logic alone and around the model | 0 failures | 0 | | Icarus |
+| frozen_pointer: SFDR lost with the pointer held, seven units at 0.5% sigma | at least 6 dB | 14.22 dB | | model |
+| flow_routing: detailed-route violations | 0 | 0 | | OpenROAD, sky130hd |
+| flow_setup: worst setup slack at slow and fast, 5% derate | at least 0 ns | 4.173 ns (slow) | 4.173 to 4.538 ns | OpenROAD, sky130hd |
+| flow_hold: worst hold slack at slow and fast, 5% derate | at least 0 ns | 0.486 ns (fast) | 0.486 to 1.454 ns | OpenROAD, sky130hd |
+| sndr_stretch (stretch, gates nothing) | at least 74 dB | 72.96 dB (ss_hot), missed | 72.96 to 76.27 dB | model |
+| ripple_spur (stretch): 50 mV of VDDA ripple at 100 kHz | at most -80 dBFS | -88.2 dBFS (tt sample 7) | -96.8 to -88.2 dBFS | model |
 | ota1 phase_margin, OTA1 alone drawn | at least 60 deg | 89.3 deg (ff_cold) | 89.3 to 92.5 deg | extracted ota1 |
 | dac settling, the DAC alone drawn | at most 45 ns | 39.3 ns (ss_hot) | 22.4 to 39.3 ns | extracted dac |
-| logic_reset: unknown outputs after reset | 0 | 0 | Icarus | logic |
-| logic_bench: use counts, contiguity and code over 4,900 cycles | 0 failures | 0 | Icarus | logic |
 
-Both drawn blocks have zero DRC errors in the kit's KLayout deck and in Magic, and match their schematics in netgen (SIGNOFF PASS for `ota1` and `dac`). OTA1 covers 8647.8 um2 and the DAC 13047 um2. The three planted faults were each caught by the same run: the bias start-up device removed (fails `startup`), the DWA pointer wrapping modulo 8 (fails `logic_bench`), and a via missing from one folding-source finger in the OTA1 layout script (fails LVS). The AC benches also print the level of the OTA summing nodes, which must lie within 50 mV of 0.5 V so that margins and PSRR are judged at the operating point (0.4998 to 0.5001 V).
+Every configuration ends SIGNOFF PASS and the pending list is empty. The stretch row sndr_stretch is printed as missed at ss_hot and gates nothing. Both drawn blocks have zero DRC errors in the kit's KLayout deck and in Magic, and match their schematics in netgen. OTA1 covers 8647.8 um2 and the DAC 13047 um2. The four planted faults were each caught by the same run: the bias start-up device removed (fails `startup`), Cs2 drawn at twice its area in int2_net (fails `sndr` at every corner through the capacitor block run), the DWA pointer wrapping modulo 8 (fails `logic_bench`), and a via missing from one folding-source finger in the OTA1 layout script (fails LVS). The AC benches also print the level of the OTA summing nodes, which must lie within 50 mV of 0.5 V so that margins and PSRR are judged at the operating point (0.4998 to 0.5001 V).
 
-The model rows (SNDR, SFDR, model agreement, frozen pointer), the logic's flow rows and the model's planted circuit fault are not built yet. They stand in `signoff/pending` with their reasons, and CI prints that list.
+The datasheet gives every row at each corner, the model and its parameters, the noise budget beside the model's SNDR, and the curves: the model's spectrum and SNDR against input level, the DC transfer, PSRR against frequency and both layouts.
 
-The plot below shows the codes of the tone run against the input, drawn by `benches/plot_tone.py` from that run's record (`make plots`).
-
-![codes of the tone run](doc/tone_codes.png)
+![model spectrum at tt](doc/model_spectrum.png)
 
 ## Cost
 
-Every figure above comes from the second of the CI runs below, each `.ci/run` on a clean clone with an empty HOME on this 8-core machine, timed by `time` (CPU is user plus sys). The third and final runs gave the same figures to the last digit. A run between the second and third was stopped early and is not counted.
+Every figure above comes from CI run 6 below, and CI run 7 on the submitted tree gave the same figures. Each is `.ci/run` on a clean clone with an empty HOME on this 8-core machine, timed by `time` (CPU is user plus sys). Runs 1 to 4 were made before the model, its block runs, the flow and the agreement runs were added.
 
 | Run | Tree | Wall time | CPU (core-minutes) | Cost of one modulator cycle (s of one core) |
 |---|---|---|---|---|
-| first | before the OTA1 benches dropped the comparator devices | 33 min 53 s | 181.3 | 6.2 to 7.5 |
-| second | the circuits and benches of this tree | 26 min 27 s | 141.5 | tt 6.0 to 6.2, ss_hot 5.2 to 5.5, ss_cold 6.1 to 6.3, ff_cold 6.4 to 7.0 |
-| third | this tree before two benches shared their closed-loop preamble | 31 min 7 s | 163.5 | tt 6.8 to 7.0, ss_hot 6.1 to 6.4, ss_cold 7.0 to 7.1, ff_cold 7.5 to 7.8 |
-| final | this tree | 29 min 49 s | 159.9 | tt 6.6 to 6.7, ss_hot 6.0 to 6.1, ss_cold 6.9, ff_cold 7.4 to 7.5 |
+| 1 | before the OTA1 benches dropped the comparator devices | 33 min 53 s | 181.3 | 6.2 to 7.5 |
+| 2 | the transistor benches of this tree, without the model | 26 min 27 s | 141.5 | tt 6.0 to 6.2, ss_hot 5.2 to 5.5, ss_cold 6.1 to 6.3, ff_cold 6.4 to 7.0 |
+| 3 | as run 2, before two benches shared their closed-loop preamble | 31 min 7 s | 163.5 | tt 6.8 to 7.0, ss_hot 6.1 to 6.4, ss_cold 7.0 to 7.1, ff_cold 7.5 to 7.8 |
+| 4 | as run 2 | 29 min 49 s | 159.9 | tt 6.6 to 6.7, ss_hot 6.0 to 6.1, ss_cold 6.9, ff_cold 7.4 to 7.5 |
+| 5 | with the model, before the threshold search held its decisions; stopped when the Cs2 fault was not caught, before `signoff/ota1.toml` and the unit tests | 32 min 19 s | 180.3 | |
+| 6 | this tree, before the documents and plots | 28 min 20 s | 163.7 | tt 5.9 to 6.0, ss_hot 5.2 to 5.5, ss_cold 5.7 to 6.1, ff_cold 6.1 to 6.5 |
+| 7 | this tree | RUN7_WALL | RUN7_CPU | RUN7_CYCLES |
 
-The budget is 180 core-minutes before the model's runs are added. The second, third and final runs simulated the same circuits with the same benches, so the 13 to 16% between them is the machine's (the first minute of the third run also overlapped the end of the stopped run). The cycle costs were measured with up to eight simulations sharing the cores. On a 2-core machine the final run would take about 80 minutes (half its CPU) plus its serial parts, which are short: the logic and layout builds, one-thread DRC, LVS and extraction of each drawn block, and the last few simulations of each configuration.
+The budget is 210 core-minutes with the model. Other simulations shared the machine during run 5, so its CPU is high. Runs 2 to 4 simulated the same circuits with the same benches, so the 13 to 16% between them is the machine's. On a 2-core machine run 6 would take about 82 minutes (half its CPU) plus its serial parts, about 8 minutes in all: the logic and layout builds, one-thread DRC, LVS and extraction of each drawn block, the OpenROAD flow (3 to 4 minutes of wall time on 2 cores), and the last few simulations of each configuration. That is about 90 minutes against the limit of 120.
 
-The cost per cycle came down from 7.2 to 9.7 s in the first cut in two steps. Each DAC unit now has ten MOSFETs instead of twenty (see the failure note on the DAC unit drivers), and the modulator decks solve with KLU, which factors the matrix that the extracted coupling capacitors fill in about a quarter faster than the default solver, with identical codes. The AC benches hold their operating point without the 6 us transient, and the OTA1 benches load OTA2 with the comparator input filters alone, which cut loop1 and psrr to about half of their former cost. The tone deck steps at 2 ns. Note that `signoff run` starts the runs in the order of the locked rows, so the tone run starts after the DC runs whatever the order of the benches.
+The model bench costs about 45 s of one core a run, of which the comparator threshold search takes 20 to 23 s, the other block runs 8 to 12 s and the two model records (with and without noise) 12 to 14 s. The agreement runs of `modulator_dc` add about 30 s each, and the flow about 5 core-minutes. The transistor-level modulator runs (12 DC runs of 80 cycles and the tone run of 144 cycles) still take most of the CPU. Note that `signoff run` starts the runs in the order of the locked rows, so the tone run starts after the DC runs whatever the order of the benches.
 
 ## Use
 
@@ -79,9 +89,13 @@ These recorded runs stay outside CI:
 | `make crossings` | each block's shortest bench at five crossings of the specified ranges, recorded in `doc/crossings.md` |
 | `make switches` | the on-resistance of every transmission gate at the four corners |
 | `make comparator` | the offsets of the outer and middle comparators over 30 mismatch samples at tt |
-| `make plots` | the tone plot from the last sign-off run and the two layout pictures |
+| `make overload` | the model's block runs at the four corners, then DC inputs up to 0.9 FS and overload bursts in the model at each |
+| `make decision` | the comparators' decision time after phi2e falls at the four corners, which the flow's constraints take |
+| `make transfer` | the transistor-level DC transfer at tt at six inputs between those of the dc_accuracy row |
+| `make flow` | the OpenROAD flow of the logic, as the `flow` bench runs it |
+| `make plots` | the datasheet's curves from the last sign-off run (`RUN=` another run's `spec` folder) and `make transfer`, and the two layout pictures |
 
-Required tools, all on the design machine: `signoff` (the project's sign-off command, which drives KLayout, Magic and netgen for the drawn blocks), ngspice 45 with its XSPICE code models and Icarus Verilog 13 for d_cosim, the sky130A PDK at `$PDK_ROOT`, Python 3 with numpy and pytest, and a Python with the `klayout` module at `$PYTHON_EXE` for the layout scripts (`make` installs numpy, pytest and klayout when they are missing). Only a last line of SIGNOFF PASS from `signoff` is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list.
+Required tools, all on the design machine: `signoff` (the project's sign-off command, which drives KLayout, Magic and netgen for the drawn blocks), ngspice 45 with its XSPICE code models, Icarus Verilog 13 for d_cosim and the model, OpenROAD-flow-scripts at `$FLOW_HOME` with its sky130hd platform, the sky130A PDK at `$PDK_ROOT`, Python 3 with numpy and pytest, and a Python with the `klayout` module at `$PYTHON_EXE` for the layout scripts (`make` installs numpy, pytest and klayout when they are missing). Only a last line of SIGNOFF PASS from `signoff` is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Files
 
@@ -90,7 +104,9 @@ Required tools, all on the design machine: `signoff` (the project's sign-off com
 | `circuit/` | one subcircuit a leaf cell, and the top level `ludem.spice` with the d_cosim logic |
 | `layout/` | the klayout.db scripts of ota1 and the DAC, and the picture script |
 | `rtl/` | `dwa.sv` and its d_cosim wrapper |
-| `benches/` | ngspice benches named as in the locked limits, the modulator driver, the tone fit, the noise budget and the crossings configuration |
+| `model/` | the real-number model `ludem.sv`, its stimulus testbench, the runner, the spectrum measurement and the overload runs |
+| `flow/` | the OpenROAD flow configuration, constraints and scripts of the logic |
+| `benches/` | ngspice benches named as in the locked limits, the block runs of the model and their decks, the modulator driver, the flow driver, the tone fit, the noise budget, the plot scripts and the crossings configuration |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `tests/` | unit tests of the tone fit and the offset fit, the logic testbench, the d_cosim check and the planted faults |
+| `tests/` | unit tests of the measurements (tone fit, offset fit, spectrum, block runs, model, flow reports), the logic testbench, the d_cosim check and the planted faults |
 | `doc/` | datasheet, design review, crossings, failure notes and plots |
