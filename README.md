@@ -63,10 +63,10 @@ Every figure above comes from CI run 6 below, and CI run 7 on the submitted tree
 | 3 | as run 2, before two benches shared their closed-loop preamble | 31 min 7 s | 163.5 | tt 6.8 to 7.0, ss_hot 6.1 to 6.4, ss_cold 7.0 to 7.1, ff_cold 7.5 to 7.8 |
 | 4 | as run 2 | 29 min 49 s | 159.9 | tt 6.6 to 6.7, ss_hot 6.0 to 6.1, ss_cold 6.9, ff_cold 7.4 to 7.5 |
 | 5 | with the model, before the threshold search held its decisions; stopped when the Cs2 fault was not caught, before `signoff/ota1.toml` and the unit tests | 32 min 19 s | 180.3 | |
-| 6 | this tree, before the documents and plots | 28 min 20 s | 163.7 | tt 5.9 to 6.0, ss_hot 5.2 to 5.5, ss_cold 5.7 to 6.1, ff_cold 6.1 to 6.5 |
-| 7 | this tree | RUN7_WALL | RUN7_CPU | RUN7_CYCLES |
+| 6 | this tree's circuits and benches, before the documents, the plots and a shared include of the logic testbench | 28 min 20 s | 163.7 | tt 5.9 to 6.0, ss_hot 5.2 to 5.5, ss_cold 5.7 to 6.1, ff_cold 6.1 to 6.5 |
+| 7 | this tree | 33 min 36 s | 195.2 | tt 7.6 to 7.8, ss_hot 7.1 to 7.2, ss_cold 7.1 to 8.0, ff_cold 7.7 to 7.8 |
 
-The budget is 210 core-minutes with the model. Other simulations shared the machine during run 5, so its CPU is high. Runs 2 to 4 simulated the same circuits with the same benches, so the 13 to 16% between them is the machine's. On a 2-core machine run 6 would take about 82 minutes (half its CPU) plus its serial parts, about 8 minutes in all: the logic and layout builds, one-thread DRC, LVS and extraction of each drawn block, the OpenROAD flow (3 to 4 minutes of wall time on 2 cores), and the last few simulations of each configuration. That is about 90 minutes against the limit of 120.
+The budget is 210 core-minutes with the model. Other simulations shared the machine during run 5 and during the first six minutes of run 7 (one `make sim`), so their CPU is high. Runs 6 and 7 simulated the same circuits with the same benches and gave every figure to the last digit, while a modulator cycle cost 20 to 30% more CPU in run 7, as runs 2 to 4 differed by 13 to 16% before. On a 2-core machine run 7 would take about 98 minutes (half its CPU) plus its serial parts, about 8 minutes in all: the logic and layout builds, one-thread DRC, LVS and extraction of each drawn block, the OpenROAD flow (3 to 4 minutes of wall time on 2 cores), and the last few simulations of each configuration. That is about 106 minutes against the limit of 120, and run 6 gives about 90.
 
 The model bench costs about 45 s of one core a run, of which the comparator threshold search takes 20 to 23 s, the other block runs 8 to 12 s and the two model records (with and without noise) 12 to 14 s. The agreement runs of `modulator_dc` add about 30 s each, and the flow about 5 core-minutes. The transistor-level modulator runs (12 DC runs of 80 cycles and the tone run of 144 cycles) still take most of the CPU. Note that `signoff run` starts the runs in the order of the locked rows, so the tone run starts after the DC runs whatever the order of the benches.
 
