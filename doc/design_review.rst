@@ -120,5 +120,5 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - 22
      - Q's common mode settles 36 to 44 mV below VCM at every corner (the switched-capacitor CMFB of OTA2). The signal pairs of the comparators then run at a lower overdrive than their reference pairs, so every threshold but the middle one sits about 16% wide (405.5 mV against 342.9 mV for the outer ones at tt) and the quantizer gain is about 1.7 instead of 2.
      - minor
-     - None. Every row holds with the wider thresholds, which the block runs measure and the model carries. With the block runs of the last CI run, the model with Q centred on VCM gives 76.1 dB at tt and 75.5 dB at ss_hot, against 75.7 and 73.0 dB with Q where it settles.
+     - None. Every row holds with the wider thresholds, which the block runs measure and the model carries. With the block runs of CI run 6, the model with Q centred on VCM gives 76.1 dB at tt and 75.5 dB at ss_hot, against 75.7 and 73.0 dB with Q where it settles.
      - ``model`` bench (the comparator block run at Q's common mode) and the ``sndr`` row.
