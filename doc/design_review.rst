@@ -111,7 +111,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Once ota1 and the DAC are drawn, every bench simulates their extraction, so a fault planted in their schematics changes no figure.
      - serious
      - The layout fault is a patch to the ota1 layout script that LVS must catch, and the model-moving circuit fault goes into a cell that stays schematic.
-     - ``[[fault]]`` of ``signoff/ota1.toml``, and ``cs2_doubled`` in ``signoff/ludem.toml``, which draws Cs2 in int2_net at twice its area and must fail the ``sndr`` row through the capacitor block run (63.8 dB at tt in a ``signoff sim`` run of the patched tree).
+     - ``[[fault]]`` of ``signoff/ota1.toml``, and ``cs2_doubled`` in ``signoff/ludem.toml``, which draws Cs2 in int2_net at twice its area and must fail the ``sndr`` row through the capacitor block run (63.8 to 67.2 dB at the four corners in CI run 6).
    * - 21
      - The ideal loop of the tone-fit test quantizes Q in steps of 2/7 FS (k = 1), while the circuit's thresholds lie every 1/7 FS (k = 2). A model copied from it would understate SNDR by about 4.6 dB at bin 61 of 2^15 codes.
      - minor

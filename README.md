@@ -46,7 +46,7 @@ The figures below come from CI run 6 recorded under Cost, which ran `signoff run
 | ota1 phase_margin, OTA1 alone drawn | at least 60 deg | 89.3 deg (ff_cold) | 89.3 to 92.5 deg | extracted ota1 |
 | dac settling, the DAC alone drawn | at most 45 ns | 39.3 ns (ss_hot) | 22.4 to 39.3 ns | extracted dac |
 
-Every configuration ends SIGNOFF PASS and the pending list is empty. The stretch row sndr_stretch is printed as missed at ss_hot and gates nothing. Both drawn blocks have zero DRC errors in the kit's KLayout deck and in Magic, and match their schematics in netgen. OTA1 covers 8647.8 um2 and the DAC 13047 um2. The four planted faults were each caught by the same run: the bias start-up device removed (fails `startup`), Cs2 drawn at twice its area in int2_net (fails `sndr` at every corner through the capacitor block run), the DWA pointer wrapping modulo 8 (fails `logic_bench`), and a via missing from one folding-source finger in the OTA1 layout script (fails LVS). The AC benches also print the level of the OTA summing nodes, which must lie within 50 mV of 0.5 V so that margins and PSRR are judged at the operating point (0.4998 to 0.5001 V).
+Every configuration ends SIGNOFF PASS and the pending list is empty. The stretch row sndr_stretch is printed as missed at ss_hot and gates nothing. Both drawn blocks have zero DRC errors in the kit's KLayout deck and in Magic, and match their schematics in netgen. OTA1 covers 8647.8 um2 and the DAC 13047 um2. The four planted faults were each caught by the same run: the bias start-up device removed (fails `startup`), Cs2 drawn at twice its area in int2_net (fails `sndr` at every corner through the capacitor block run, 63.8 to 67.2 dB), the DWA pointer wrapping modulo 8 (fails `logic_bench`), and a via missing from one folding-source finger in the OTA1 layout script (fails LVS). The AC benches also print the level of the OTA summing nodes, which must lie within 50 mV of 0.5 V so that margins and PSRR are judged at the operating point (0.4998 to 0.5001 V).
 
 The datasheet gives every row at each corner, the model and its parameters, the noise budget beside the model's SNDR, and the curves: the model's spectrum and SNDR against input level, the DC transfer, PSRR against frequency and both layouts.
 
