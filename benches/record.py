@@ -39,12 +39,15 @@ def inputs_at(table, cycles):
     return (sample(table, "v(vinp)", times) - sample(table, "v(vinn)", times)) / FULL_SCALE
 
 
-def quantizer_at(table, cycles):
+def end_of_phi2(table, cycles, positive, negative):
+    # read 1.5 ns before phi2e falls, when the charge is final and ahead of comparator kick-back
     times = np.asarray(cycles) * PERIOD + INTEGRATOR_OFFSET
-    return sample(table, "v(xdut.qp)", times) - sample(table, "v(xdut.qn)", times)
+    return sample(table, positive, times) - sample(table, negative, times)
 
 
 def integrator_at(table, cycles):
-    # I1 is read 1.5 ns before phi2e falls, when its charge is final and ahead of comparator kick-back
-    times = np.asarray(cycles) * PERIOD + INTEGRATOR_OFFSET
-    return sample(table, "v(xdut.i1p)", times) - sample(table, "v(xdut.i1n)", times)
+    return end_of_phi2(table, cycles, "v(xdut.i1p)", "v(xdut.i1n)")
+
+
+def quantizer_at(table, cycles):
+    return end_of_phi2(table, cycles, "v(xdut.qp)", "v(xdut.qn)")

@@ -6,6 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import run  # noqa: E402
+import spectrum  # noqa: E402
 
 DC_LEVELS = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.75, 0.8, 0.85, 0.9)
 DC_CYCLES = 2000
@@ -26,7 +27,7 @@ TARGET_RECOVERY = 20
 
 
 def levels(code):
-    return (2 * np.asarray(code, dtype=float) - 7) / 7
+    return spectrum.levels(code, len(code))
 
 
 def dc_stable(parameters, dc_fs, folder):

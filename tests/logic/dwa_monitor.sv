@@ -17,18 +17,6 @@ module dwa_monitor;
 
   initial for (int i = 0; i < 7; i++) uses[i] = 0;
 
-  task automatic balance_check;
-    int low;
-    int high;
-    low = uses[0];
-    high = uses[0];
-    for (int i = 1; i < 7; i++) begin
-      if (uses[i] < low) low = uses[i];
-      if (uses[i] > high) high = uses[i];
-    end
-    if (high - low > 1) failures++;
-  endtask
-
   always @(posedge ludem_tb.phi1) if (ludem_tb.rst_n === 1'b1) begin
     registered = ludem_tb.dut.decision;
     #1000;
@@ -46,7 +34,7 @@ module dwa_monitor;
       if (ludem_tb.dut.selection !== expected) failures++;
       if (ludem_tb.dut.rotate) begin
         for (int i = 0; i < 7; i++) uses[i] += expected[i];
-        balance_check();
+        if (use_spread() > 1) failures++;
       end
       count_last = count;
     end

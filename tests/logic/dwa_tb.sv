@@ -63,7 +63,6 @@ module dwa_tb;
   task automatic cycle(input logic [6:0] value);
     int count;
     logic [6:0] expected;
-    int low, high;
 
     phi1 = 1'b1;
     start = rotate ? (start + count_last) % 7 : 0;
@@ -78,13 +77,7 @@ module dwa_tb;
     // use counts stay balanced only while the pointer rotates
     if (rotate) begin
       for (int i = 0; i < 7; i++) uses[i] += dac[i];
-      low = uses[0];
-      high = uses[0];
-      for (int i = 1; i < 7; i++) begin
-        if (uses[i] < low) low = uses[i];
-        if (uses[i] > high) high = uses[i];
-      end
-      if (high - low > 1) failures++;
+      if (use_spread() > 1) failures++;
     end else if (dac !== thermometer(count)) failures++;
     count_last = count;
     cycles++;
