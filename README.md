@@ -54,7 +54,7 @@ The datasheet gives every row at each corner, the model and its parameters, the 
 
 ## Cost
 
-Every figure above comes from CI run 6 below, and CI run 7 on the submitted tree gave the same figures. Each is `.ci/run` on a clean clone with an empty HOME on this 8-core machine, timed by `time` (CPU is user plus sys). Runs 1 to 4 were made before the model, its block runs, the flow and the agreement runs were added.
+Every figure above comes from CI run 6 below, and CI runs 7 and 8 (run 8 on the submitted tree) gave the same figures. Each is `.ci/run` on a clean clone with an empty HOME on this 8-core machine, timed by `time` (CPU is user plus sys). Runs 1 to 4 were made before the model, its block runs, the flow and the agreement runs were added.
 
 | Run | Tree | Wall time | CPU (core-minutes) | Cost of one modulator cycle (s of one core) |
 |---|---|---|---|---|
@@ -64,9 +64,10 @@ Every figure above comes from CI run 6 below, and CI run 7 on the submitted tree
 | 4 | as run 2 | 29 min 49 s | 159.9 | tt 6.6 to 6.7, ss_hot 6.0 to 6.1, ss_cold 6.9, ff_cold 7.4 to 7.5 |
 | 5 | with the model, before the threshold search held its decisions; stopped when the Cs2 fault was not caught, before `signoff/ota1.toml` and the unit tests | 32 min 19 s | 180.3 | |
 | 6 | this tree's circuits and benches, before the documents, the plots and a shared include of the logic testbench | 28 min 20 s | 163.7 | tt 5.9 to 6.0, ss_hot 5.2 to 5.5, ss_cold 5.7 to 6.1, ff_cold 6.1 to 6.5 |
-| 7 | this tree | 33 min 36 s | 195.2 | tt 7.6 to 7.8, ss_hot 7.1 to 7.2, ss_cold 7.1 to 8.0, ff_cold 7.7 to 7.8 |
+| 7 | as run 8, before three repeated pieces of the logic benches, the record reader and the overload runs were shared | 33 min 36 s | 195.2 | tt 7.6 to 7.8, ss_hot 7.1 to 7.2, ss_cold 7.1 to 8.0, ff_cold 7.7 to 7.8 |
+| 8 | this tree, with `shared` beside the clone and `CI=true` | 30 min 39 s | 153.3 | tt 4.9 to 5.4, ss_hot 4.6 to 4.9, ss_cold 5.1 to 6.0, ff_cold 6.0 to 6.6 |
 
-The budget is 210 core-minutes with the model. Other simulations shared the machine during run 5 and during the first six minutes of run 7 (one `make sim`), so their CPU is high. Runs 6 and 7 simulated the same circuits with the same benches and gave every figure to the last digit, while a modulator cycle cost 20 to 30% more CPU in run 7, as runs 2 to 4 differed by 13 to 16% before. On a 2-core machine run 7 would take about 98 minutes (half its CPU) plus its serial parts, about 8 minutes in all: the logic and layout builds, one-thread DRC, LVS and extraction of each drawn block, the OpenROAD flow (3 to 4 minutes of wall time on 2 cores), and the last few simulations of each configuration. That is about 106 minutes against the limit of 120, and run 6 gives about 90.
+The budget is 210 core-minutes with the model. Other simulations shared the machine during run 5 and during the first six minutes of run 7 (one `make sim`), so their CPU is high. Runs 6 to 8 simulated the same circuits with the same benches and gave every figure to the last digit, while a modulator cycle cost 20 to 30% more CPU in run 7 than in run 6, as runs 2 to 4 differed by 13 to 16% before. On a 2-core machine run 7 would take about 98 minutes (half its CPU) plus its serial parts, about 8 minutes in all: the logic and layout builds, one-thread DRC, LVS and extraction of each drawn block, the OpenROAD flow (3 to 4 minutes of wall time on 2 cores), and the last few simulations of each configuration. That is about 106 minutes against the limit of 120, and runs 6 and 8 give about 90 and 85.
 
 The model bench costs about 45 s of one core a run, of which the comparator threshold search takes 20 to 23 s, the other block runs 8 to 12 s and the two model records (with and without noise) 12 to 14 s. The agreement runs of `modulator_dc` add about 30 s each, and the flow about 5 core-minutes. The transistor-level modulator runs (12 DC runs of 80 cycles and the tone run of 144 cycles) still take most of the CPU. Note that `signoff run` starts the runs in the order of the locked rows, so the tone run starts after the DC runs whatever the order of the benches.
 
