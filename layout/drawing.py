@@ -8,9 +8,6 @@ LAYERS = {
 }
 LABELS = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
 
-# waffleDrop layers of the kit's tech file, which keep the foundry's fill out of an area
-FILL_OBSTRUCTION = [(22, 24), (33, 24), (62, 24), (105, 52), (107, 24), (112, 4), (117, 4)]
-
 # cut size, spacing, lower and upper metal enclosure (the larger of the kit's two values on every side)
 CUTS = {
     "via1": (0.15, 0.17, "m1", 0.085, "m2", 0.085),
@@ -75,11 +72,6 @@ class Canvas:
         for x in spread(x1, x2, size, pitch, margin):
             for y in spread(y1, y2, size, pitch, margin):
                 self.rect(layer, x, y, x + size, y + size)
-
-    def fill_obstruction(self, x1, y1, x2, y2):
-        for spec in FILL_OBSTRUCTION:
-            box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-            self.cell.shapes(self.layout.layer(*spec)).insert(box)
 
     # vias
 

@@ -76,7 +76,6 @@ def draw(name, size):
     well = (i_ring[0] - 0.18, i_well, i_ring[2] + 0.18, i_ring[3] + 0.18)
     c.rect("nwell", *well)
     guard = ring(well[0] - WELL_TAP, n1_ring[3], well[2] + WELL_TAP, well[3] + WELL_TAP, "p", bottom=False)
-    # c.fill_obstruction(*guard)
 
     # pmos sources, tail and cascodes
     p_half = max(p1.width, p2.width) / 2 + CLEAR
@@ -190,12 +189,14 @@ def draw(name, size):
     offset = (max(island_n, island_p) + 0.5) / 2
     sw_half = offset + max(island_n, island_p) / 2 + CLEAR
 
-    # clock lines below, bias lines above a grounded line, so that no clock runs beside a bias
-    line_nets = ["p2_b", "p2", "p1_b", "p1", "shield", "vbn", "vcm", "cmfb"]
+    # bias lines lowest and only as wide as the switches, a grounded line, then the clock lines,
+    # so that no bias lane crosses a clock line and no clock runs beside a bias line
+    bias_nets = ["vbn", "vcm", "cmfb"]
+    line_nets = bias_nets + ["shield", "p1", "p1_b", "p2", "p2_b"]
     line_y0 = p1_ring[3] + 0.18 + 1.0
     line_y = {net: line_y0 + 0.9 * n for n, net in enumerate(line_nets)}
     out_ys = {-1: [p2_y["out"], n1_y["out"]], 1: [p2_y["out"], n1_y["out"]]}
-    reach = []
+    reach, bias_reach = [], []
     sense, refresh = size["sense"], size["refresh"]
 
     def side(sign, out, rtop, rbot):
@@ -246,9 +247,11 @@ def draw(name, size):
             if net in ("vbn", "vcm"):
                 lane(x, [n_strap_y, line_y[net]])
                 c.via2(x, line_y[net])
+                bias_reach.append(x)
             elif net == "cmfb":
                 lane(x, [sense_top - 0.5, line_y[net]])
                 c.via2(x, line_y[net])
+                bias_reach.append(x)
             elif net == rbot:
                 # drop onto the plate across its top edge, since m3 beside the capm edge breaks capm.11
                 jog = refresh_top + 2.0
@@ -318,8 +321,10 @@ def draw(name, size):
 
     # control and bias lines across the top
     span = max(abs(x) for x in reach) + 0.3
+    bias_span = max(abs(x) for x in bias_reach) + 0.3
     for net, y in line_y.items():
-        c.hline("m2", y, -span, span, BUS)
+        width = bias_span if net in bias_nets else span
+        c.hline("m2", y, -width, width, BUS)
         if net != "shield":
             c.label("m2", net, 0.0, y)
 
