@@ -2,13 +2,8 @@ import sys
 
 import klayout.db as db
 
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
-    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
-    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
-}
-LABELS = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
+import drawing
+from drawing import snap
 
 # array pitch, mim side and the strip of switches and drivers above the array
 PITCH = 13.0
@@ -21,30 +16,11 @@ WIRE = 0.2             # m2 track width
 
 layout = db.Layout()
 layout.dbu = 0.001
-index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
 
 
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-class Canvas:
+class Canvas(drawing.Canvas):
     def __init__(self, name):
-        self.cell = layout.create_cell(name)
-
-    def rect(self, layer, x1, y1, x2, y2):
-        box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-        self.cell.shapes(index[layer]).insert(box)
-
-    def square(self, layer, x, y, size):
-        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def label(self, metal, text, x, y):
-        self.cell.shapes(layout.layer(*LABELS[metal])).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
-
-    def place(self, child, x=0.0, y=0.0, mirror=False):
-        trans = db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, db.DVector(x, y))
-        self.cell.insert(db.DCellInstArray(child.cell.cell_index(), trans))
+        super().__init__(layout, name)
 
     def wire(self, layer, points, width=WIRE):
         half = width / 2
@@ -163,6 +139,13 @@ INNER = 9.4
 OUTER = 11.05
 BIT = 12.6
 
+# top-plate switches, in um of the array
+AXIS = SIDE / 2                      # the negative switches mirror the positive ones about it
+SUM_PAD, SUM_Y = 236.6, 12.34
+STRIP_X, STRIP_Y = (209.6, 246.2), 12.95
+EDGE = 252.6
+PHASE_X = {"p1e": 206.1, "p2e": 205.4, "p2e_b": 204.7, "p1e_b": 204.0}  # lowest wire to the inner column
+
 
 def gate_pad(canvas, x, y, poly_x1, poly_x2):
     canvas.rect("poly", min(x - 0.135, poly_x1), y - 0.165, max(x + 0.135, poly_x2), y + 0.165)
@@ -264,8 +247,19 @@ def top_switches(name):
     for x in (211.0, 213.0, 215.5, 217.5, 220.5, 223.0, 225.5, 228.0, 230.5, 233.0, 235.3, 238.0, 240.0, 243.5, 244.5):
         g.via1(x, 11.81)
 
-    # summing node
+    # summing node, leaving on m4 to the right edge under no clock wire
     g.rect("m1", 235.6, 12.095, 237.7, 12.585)
+    g.via1(SUM_PAD, SUM_Y)
+    g.via2(SUM_PAD, SUM_Y)
+    g.via("via3", SUM_PAD, SUM_Y, 1, 1)
+    g.square("m3", SUM_PAD, SUM_Y, 0.5)
+    g.wire("m4", [(SUM_PAD, SUM_Y), (EDGE, SUM_Y)], 0.4)
+
+    # grounded strip between the phase wires and the summing node, dropped to the tap rail at the axis
+    g.wire("m2", [(STRIP_X[0], STRIP_Y), (STRIP_X[1], STRIP_Y)])
+    g.via2(STRIP_X[1], STRIP_Y)
+    g.wire("m3", [(STRIP_X[1], STRIP_Y), (STRIP_X[1], AXIS)], 0.4)
+    g.via2(STRIP_X[1], AXIS)
 
     # reference through the reset gates
     for x, y in ((214.2, 12.24), (244.0, 12.44)):
@@ -273,13 +267,13 @@ def top_switches(name):
         g.wire("m3", [(x, y), (x, 15.4)], 0.4)
     g.wire("m3", [(214.2, 15.4), (247.0, 15.4)], 0.4)
 
-    # phases from the column at the right
-    for x, y_pad, y_line, x_line in ((209.815, 12.025, 13.2, 247.8), (219.415, 12.025, 13.7, 248.6),
-                                     (241.885, 12.125, 14.2, 249.4), (245.385, 12.125, 14.7, 250.2)):
+    # phases from m2 columns left of the switches, which meet their mirror images at the axis
+    for (x, y_pad, y_line), x_line in zip(((209.815, 12.025, 13.5), (219.415, 12.025, 14.0),
+                                           (241.885, 12.125, 14.5), (245.385, 12.125, 15.0)),
+                                          PHASE_X.values()):
         g.rect("m1", x - 0.13, y_pad - 0.13, x + 0.13, y_line + 0.16)
         g.via1(x, y_line, along_x=False)
-        g.wire("m2", [(x, y_line), (x_line, y_line)])
-        g.via2(x_line, y_line)
+        g.wire("m2", [(x, y_line), (x_line, y_line), (x_line, AXIS)], 0.3)
     return g
 
 
@@ -347,9 +341,9 @@ def build():
     top.rect("psdm", x1, s + LOGIC_P - 0.125, x2, s + LOGIC_P + 0.965)
     top.rect("nsdm", x1, s + LOGIC_N - 0.125, x2, s + LOGIC_N + 0.545)
     for x in (3.0, x2 + 1.5):
-        top.wire("m2", [(x, s + sum(RAIL_LOW) / 2), (x, s + sum(RAIL_HIGH) / 2)])
-        top.via1(x, s + sum(RAIL_LOW) / 2, along_x=False)
-        top.via1(x, s + sum(RAIL_HIGH) / 2, along_x=False)
+        top.wire("m2", [(x, s + sum(RAIL_LOW) / 2), (x, s + sum(RAIL_HIGH) / 2)], drawing.POWER_BUS)
+        top.via("via1", x, s + sum(RAIL_LOW) / 2)
+        top.via("via1", x, s + sum(RAIL_HIGH) / 2)
 
     # buses along the strip
     for name, y in BUS.items():
@@ -367,24 +361,24 @@ def build():
     switches = top_switches("dac_top_switches")
     top.place(switches)
     top.place(switches, 0.0, SIDE, mirror=True)
-    top.label("m1", "sump", 236.6, 12.34)
-    top.label("m1", "sumn", 236.6, SIDE - 12.34)
+    top.label("m4", "sump", EDGE - 0.3, SUM_Y)
+    top.label("m4", "sumn", EDGE - 0.3, SIDE - SUM_Y)
     top.rect("nwell", 236.5, -3.2, 246.2, 13.0)
     top.tap(210.2, 4.7, 235.6, 5.11, "psdm")
     top.tap(237.2, 4.7, 245.3, 5.11, "nsdm")
     top.rect("m1", 210.2, 4.65, 235.6, 5.16)
     top.rect("m1", 237.2, 4.65, 252.0, 5.16)
-    top.wire("m2", [(211.0, 4.9), (251.0, 4.9), (251.0, s + sum(RAIL_LOW) / 2)])
+    top.wire("m2", [(211.0, AXIS), (251.0, AXIS)])
+    top.wire("m2", [(251.0, AXIS), (251.0, s + sum(RAIL_LOW) / 2)], drawing.POWER_BUS)
     for x in range(211, 236, 4):
-        top.via1(x, 4.9)
-    top.via1(251.0, s + sum(RAIL_LOW) / 2, along_x=False)
-    top.wire("m2", [(251.8, 4.9), (251.8, s + sum(RAIL_VDDD) / 2)])
-    top.via1(251.8, 4.9, along_x=False)
-    top.via1(251.8, s + sum(RAIL_VDDD) / 2, along_x=False)
+        top.via("via1", x, AXIS)
+    top.via("via1", 251.0, s + sum(RAIL_LOW) / 2)
+    top.wire("m2", [(252.0, AXIS), (252.0, s + sum(RAIL_VDDD) / 2)], drawing.POWER_BUS)
+    top.via("via1", 252.0, AXIS)
+    top.via("via1", 252.0, s + sum(RAIL_VDDD) / 2)
     top.wire("m3", [(247.0, SIDE - 15.4), (247.0, s + BUS["vrefn"])], 0.4)
-    for name, x, y in (("p1e", 247.8, 13.2), ("p2e", 248.6, 13.7), ("p2e_b", 249.4, 14.2), ("p1e_b", 250.2, 14.7)):
-        top.wire("m3", [(x, SIDE - y), (x, y)], 0.4)
-        top.label("m3", name, x, 4.0)
+    for name, x in PHASE_X.items():
+        top.label("m2", name, x, AXIS)
     return top
 
 
