@@ -42,6 +42,9 @@ cwire_vbpc1 vbpc1 vss 50f
 cwire_vbpc2 vbpc2 vss 50f
 cwire_vbnc vbnc vss 50f
 cwire_vbn vbn vss 50f
+* summing nodes, 13 um from the DAC's pins to OTA1's beside it, at 0.1 fF/um
+cwire_sum1p sum1p vss 1.3f
+cwire_sum1n sum1n vss 1.3f
 
 * start of a run
 .ic v(sum1p)=0.5 v(sum1n)=0.5 v(i1p)=0.9 v(i1n)=0.9 v(sum2p)=0.5 v(sum2n)=0.5 v(qp)=0.9 v(qn)=0.9
