@@ -139,12 +139,12 @@ INNER = 9.4
 OUTER = 11.05
 BIT = 12.6
 
-# top-plate switches, in um of the array
+# top-plate switches, in um from the right end of the array
 AXIS = SIDE / 2                      # the negative switches mirror the positive ones about it
-SUM_PAD, SUM_Y = 236.6, 12.34
-STRIP_X, STRIP_Y = (209.6, 246.2), 12.95
-EDGE = 252.6
-PHASE_X = {"p1e": 206.1, "p2e": 205.4, "p2e_b": 204.7, "p1e_b": 204.0}  # lowest wire to the inner column
+SUM_PAD, SUM_Y = 28.6, 12.34
+STRIP_X, STRIP_Y = (1.6, 38.2), 12.95
+EDGE = 44.6
+PHASE_X = {"p1e": -1.9, "p2e": -2.6, "p2e_b": -3.3, "p1e_b": -4.0}  # lowest wire to the inner column
 
 
 def gate_pad(canvas, x, y, poly_x1, poly_x2):
@@ -219,36 +219,33 @@ def tile(name, positive):
 
 def mim(name):
     cap = Canvas(name)
-    cap.rect("capm", 0, 0, SIDE, SIDE)
-    cap.rect("m3", -0.14, -0.14, SIDE + 0.14, SIDE + 0.14)
-    cap.cuts("via3", 0.2, 0.2, SIDE - 0.2, SIDE - 0.2, 0.2, 0.4)
-    cap.rect("m4", 0.1, 0.1, SIDE - 0.1, SIDE - 0.1)
+    cap.mim(0.0, 0.0, SIDE)
     return cap
 
 
 def top_switches(name):
     # reset and share gates of the positive top plate
     g = Canvas(name)
-    g.fet(210.2, 11.66, 8.0, 0.15, across=True, pad=-1)
-    g.fet(219.8, 11.66, 16.0, 0.15, across=True, pad=-1)
-    g.fet(237.5, 11.66, 4.0, 0.35, across=True)
-    g.fet(243.0, 11.66, 2.0, 0.35, across=True)
-    g.rect("nsdm", 210.075, 11.535, 235.925, 12.515)
-    g.rect("psdm", 237.375, 11.535, 245.125, 12.715)
-    g.rect("lvtn", 209.5, 11.48, 246.0, 12.77)
+    g.fet(2.2, 11.66, 8.0, 0.15, across=True, pad=-1)
+    g.fet(11.8, 11.66, 16.0, 0.15, across=True, pad=-1)
+    g.fet(29.5, 11.66, 4.0, 0.35, across=True)
+    g.fet(35, 11.66, 2.0, 0.35, across=True)
+    g.rect("nsdm", 2.075, 11.535, 27.925, 12.515)
+    g.rect("psdm", 29.375, 11.535, 37.125, 12.715)
+    g.rect("lvtn", 1.5, 11.48, 38, 12.77)
 
     # top plate from the m4 bus down to the drains
-    g.rect("m4", 208.3, 11.4, 209.3, 12.2)
+    g.rect("m4", 0.3, 11.4, 1.3, 12.2)
     for metal in ("m3", "m2"):
-        g.rect(metal, 208.3, 11.4, 209.3, 12.2)
+        g.rect(metal, 0.3, 11.4, 1.3, 12.2)
     for cut in ("via3", "via2"):
-        g.cuts(cut, 208.4, 11.5, 209.2, 12.1, 0.2, 0.4)
-    g.wire("m2", [(209.0, 11.81), (245.0, 11.81)])
-    for x in (211.0, 213.0, 215.5, 217.5, 220.5, 223.0, 225.5, 228.0, 230.5, 233.0, 235.3, 238.0, 240.0, 243.5, 244.5):
+        g.cuts(cut, 0.4, 11.5, 1.2, 12.1, 0.2, 0.4)
+    g.wire("m2", [(1, 11.81), (37, 11.81)])
+    for x in (3, 5, 7.5, 9.5, 12.5, 15, 17.5, 20, 22.5, 25, 27.3, 30, 32, 35.5, 36.5):
         g.via1(x, 11.81)
 
     # summing node, leaving on m4 to the right edge under no clock wire
-    g.rect("m1", 235.6, 12.095, 237.7, 12.585)
+    g.rect("m1", 27.6, 12.095, 29.7, 12.585)
     g.via1(SUM_PAD, SUM_Y)
     g.via2(SUM_PAD, SUM_Y)
     g.via("via3", SUM_PAD, SUM_Y, 1, 1)
@@ -262,14 +259,14 @@ def top_switches(name):
     g.via2(STRIP_X[1], AXIS)
 
     # reference through the reset gates
-    for x, y in ((214.2, 12.24), (244.0, 12.44)):
+    for x, y in ((6.2, 12.24), (36, 12.44)):
         g.stack(x, y)
         g.wire("m3", [(x, y), (x, 15.4)], 0.4)
-    g.wire("m3", [(214.2, 15.4), (247.0, 15.4)], 0.4)
+    g.wire("m3", [(6.2, 15.4), (39, 15.4)], 0.4)
 
     # phases from m2 columns left of the switches, which meet their mirror images at the axis
-    for (x, y_pad, y_line), x_line in zip(((209.815, 12.025, 13.5), (219.415, 12.025, 14.0),
-                                           (241.885, 12.125, 14.5), (245.385, 12.125, 15.0)),
+    for (x, y_pad, y_line), x_line in zip(((1.815, 12.025, 13.5), (11.415, 12.025, 14.0),
+                                           (33.885, 12.125, 14.5), (37.385, 12.125, 15.0)),
                                           PHASE_X.values()):
         g.rect("m1", x - 0.13, y_pad - 0.13, x + 0.13, y_line + 0.16)
         g.via1(x, y_line, along_x=False)
@@ -282,6 +279,7 @@ def build():
     cap = mim("dac_mim")
     tiles = {True: tile("dac_unit_p", True), False: tile("dac_unit_n", False)}
     row = SIDE + GAP
+    right = PITCH * COLUMNS
 
     # capacitor array, units in columns 1 to 14, positive and negative alternating
     for column in range(COLUMNS):
@@ -322,14 +320,14 @@ def build():
 
     # top plate buses over grounded m3, equal in length
     for y in (SIDE + GAP / 2, -GAP / 2):
-        top.rect("m3", 5.5, y - 0.66, 207.9, y + 0.66)
-        top.rect("m4", 16.0, y - 0.4, 209.3, y + 0.4)
+        top.rect("m3", 5.5, y - 0.66, right - 0.1, y + 0.66)
+        top.rect("m4", 16.0, y - 0.4, right + 1.3, y + 0.4)
 
     # strip rails, wells and implants
     x1, x2 = PITCH, PITCH * (COLUMNS - 1)
     s = STRIP
-    top.rect("m1", 1.0, s + RAIL_LOW[0], 252.2, s + RAIL_LOW[1])
-    top.rect("m1", 1.0, s + RAIL_VDDD[0], 252.2, s + RAIL_VDDD[1])
+    top.rect("m1", 1.0, s + RAIL_LOW[0], right + 44.2, s + RAIL_LOW[1])
+    top.rect("m1", 1.0, s + RAIL_VDDD[0], right + 44.2, s + RAIL_VDDD[1])
     top.rect("m1", 1.0, s + RAIL_HIGH[0], x2 + 2.0, s + RAIL_HIGH[1])
     top.tap(x1 + 0.2, s + RAIL_LOW[0] + 0.05, x2 - 0.2, s + RAIL_LOW[1] - 0.05, "psdm")
     top.tap(x1 + 0.2, s + RAIL_VDDD[0] + 0.05, x2 - 0.2, s + RAIL_VDDD[1] - 0.05, "nsdm")
@@ -347,7 +345,7 @@ def build():
 
     # buses along the strip
     for name, y in BUS.items():
-        end = 247.2 if name == "vrefn" else x2 + 0.5
+        end = right + 39.2 if name == "vrefn" else x2 + 0.5
         top.rect("m3", x1, s + y - BUS_WIDTH[name] / 2, end, s + y + BUS_WIDTH[name] / 2)
         top.label("m3", name, x1 + 0.5, s + y)
     for k in range(7):
@@ -359,26 +357,26 @@ def build():
 
     # reset and share gates, the negative side mirrored about the array centre
     switches = top_switches("dac_top_switches")
-    top.place(switches)
-    top.place(switches, 0.0, SIDE, mirror=True)
-    top.label("m4", "sump", EDGE - 0.3, SUM_Y)
-    top.label("m4", "sumn", EDGE - 0.3, SIDE - SUM_Y)
-    top.rect("nwell", 236.5, -3.2, 246.2, 13.0)
-    top.tap(210.2, 4.7, 235.6, 5.11, "psdm")
-    top.tap(237.2, 4.7, 245.3, 5.11, "nsdm")
-    top.rect("m1", 210.2, 4.65, 235.6, 5.16)
-    top.rect("m1", 237.2, 4.65, 252.0, 5.16)
-    top.wire("m2", [(211.0, AXIS), (251.0, AXIS)])
-    top.wire("m2", [(251.0, AXIS), (251.0, s + sum(RAIL_LOW) / 2)], drawing.POWER_BUS)
-    for x in range(211, 236, 4):
-        top.via("via1", x, AXIS)
-    top.via("via1", 251.0, s + sum(RAIL_LOW) / 2)
-    top.wire("m2", [(252.0, AXIS), (252.0, s + sum(RAIL_VDDD) / 2)], drawing.POWER_BUS)
-    top.via("via1", 252.0, AXIS)
-    top.via("via1", 252.0, s + sum(RAIL_VDDD) / 2)
-    top.wire("m3", [(247.0, SIDE - 15.4), (247.0, s + BUS["vrefn"])], 0.4)
+    top.place(switches, right)
+    top.place(switches, right, SIDE, mirror=True)
+    top.label("m4", "sump", right + EDGE - 0.3, SUM_Y)
+    top.label("m4", "sumn", right + EDGE - 0.3, SIDE - SUM_Y)
+    top.rect("nwell", right + 28.5, -3.2, right + 38.2, 13.0)
+    top.tap(right + 2.2, 4.7, right + 27.6, 5.11, "psdm")
+    top.tap(right + 29.2, 4.7, right + 37.3, 5.11, "nsdm")
+    top.rect("m1", right + 2.2, 4.65, right + 27.6, 5.16)
+    top.rect("m1", right + 29.2, 4.65, right + 44, 5.16)
+    top.wire("m2", [(right + 3, AXIS), (right + 43, AXIS)])
+    top.wire("m2", [(right + 43, AXIS), (right + 43, s + sum(RAIL_LOW) / 2)], drawing.POWER_BUS)
+    for n in range(7):
+        top.via("via1", right + 3 + 4 * n, AXIS)
+    top.via("via1", right + 43, s + sum(RAIL_LOW) / 2)
+    top.wire("m2", [(right + 44, AXIS), (right + 44, s + sum(RAIL_VDDD) / 2)], drawing.POWER_BUS)
+    top.via("via1", right + 44, AXIS)
+    top.via("via1", right + 44, s + sum(RAIL_VDDD) / 2)
+    top.wire("m3", [(right + 39, SIDE - 15.4), (right + 39, s + BUS["vrefn"])], 0.4)
     for name, x in PHASE_X.items():
-        top.label("m2", name, x, AXIS)
+        top.label("m2", name, right + x, AXIS)
     return top
 
 

@@ -154,9 +154,11 @@ class Canvas:
     def mim(self, x1, y1, side):
         """cap_mim_m3_1: capm on the m3 bottom plate, m4 top plate through via3."""
         self.rect("capm", x1, y1, x1 + side, y1 + side)
-        self.rect("m3", x1 - 0.2, y1 - 0.2, x1 + side + 0.2, y1 + side + 0.2)
-        self.rect("m4", x1 + 0.2, y1 + 0.2, x1 + side - 0.2, y1 + side - 0.2)
-        self.cuts("via3", x1 + 0.4, y1 + 0.4, x1 + side - 0.4, y1 + side - 0.4, 0.2, 0.8)
+        self.rect("m3", x1 - 0.14, y1 - 0.14, x1 + side + 0.14, y1 + side + 0.14)
+        self.rect("m4", x1 + 0.1, y1 + 0.1, x1 + side - 0.1, y1 + side - 0.1)
+        for x in spread(x1 + 0.2, x1 + side - 0.2, 0.2, 0.4):
+            for y in spread(y1 + 0.2, y1 + side - 0.2, 0.2, 0.4):
+                self.rect("via3", x, y, x + 0.2, y + 0.2)
 
 
 class Row:
