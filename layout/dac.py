@@ -315,8 +315,8 @@ def build():
         top.rect("m4", x + 5.6, SIDE - 0.2, x + 7.4, SIDE + 1.1)
         top.cuts("via3", x + 5.7, SIDE + 0.2, x + 7.3, SIDE + 1.0, 0.2, 0.4)
     top.rect("m3", 5.5, 2 * SIDE + GAP, 7.5, STRIP + 0.75)
-    for x in (6.1, 6.9):
-        top.stack(x, STRIP + sum(RAIL_LOW) / 2)
+    for cut in ("via1", "via2"):
+        top.via(cut, 6.5, STRIP + sum(RAIL_LOW) / 2)
 
     # top plate buses over grounded m3, equal in length
     for y in (SIDE + GAP / 2, -GAP / 2):
