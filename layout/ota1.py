@@ -275,19 +275,23 @@ def draw(name, size):
         # gate lines out to their own lanes beyond the ring
         for k, (row, net, position) in enumerate(((n_sw, "p1", "top"), (n_sw, "p2", "bottom"),
                                                   (p_sw, "p1_b", "top"), (p_sw, "p2_b", "bottom"))):
-            x_lane = at_x(sw_half + RING + 0.6 + 0.8 * k)
+            x_lane = at_x(sw_half + RING + 0.6 + 0.8 * (k + 1))
             gx = [(g1 + g2) / 2 for name_, g1, g2 in row.gates if name_ == net]
             x_gate = min(gx) if sign < 0 else max(gx)
             y = row.bar_y(net, position)
-            c.via1(x_gate, y)
-            c.wire("m2", y, x_gate, x_lane)
+            # the bar runs on in m1 to the ring, so that a bias lane crosses a clock only two metals apart
+            x_turn = at_x(sw_half - 0.4)
+            c.hline("m1", y, x_gate, x_turn, 0.33)
+            c.via1(x_turn, y)
+            c.wire("m2", y, x_turn, x_lane)
             lane(x_lane, [y, line_y[net]])
             c.via2(x_lane, y)
             c.via2(x_lane, line_y[net])
             reach.append(x_lane)
 
-        # the shield line reaches the switch ring through a lane of its own
-        x_shield = at_x(sw_half + RING + 0.6 + 0.8 * 4)
+        # the shield line reaches the switch ring through a lane of its own, between the bias lanes
+        # and the clock lanes
+        x_shield = at_x(sw_half + RING + 0.6)
         shield_y = n_ring[1] + RING / 2
         lane(x_shield, [shield_y, line_y["shield"]])
         c.via2(x_shield, line_y["shield"], 1, 2)
