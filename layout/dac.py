@@ -367,11 +367,14 @@ def build():
     top.rect("m1", right + 2.2, 4.65, right + 27.6, 5.16)
     top.rect("m1", right + 29.2, 4.65, right + 44, 5.16)
     top.wire("m2", [(right + 3, AXIS), (right + 43, AXIS)])
-    top.wire("m2", [(right + 43, AXIS), (right + 43, s + sum(RAIL_LOW) / 2)], drawing.POWER_BUS)
+    # the supply risers reach as far below the axis as the negative exit, so that both summing
+    # nodes cross them alike
+    low = SIDE - SUM_Y - 1.0
+    top.wire("m2", [(right + 43, low), (right + 43, s + sum(RAIL_LOW) / 2)], drawing.POWER_BUS)
     for n in range(7):
         top.via("via1", right + 3 + 4 * n, AXIS)
     top.via("via1", right + 43, s + sum(RAIL_LOW) / 2)
-    top.wire("m2", [(right + 44, AXIS), (right + 44, s + sum(RAIL_VDDD) / 2)], drawing.POWER_BUS)
+    top.wire("m2", [(right + 44, low), (right + 44, s + sum(RAIL_VDDD) / 2)], drawing.POWER_BUS)
     top.via("via1", right + 44, AXIS)
     top.via("via1", right + 44, s + sum(RAIL_VDDD) / 2)
     top.wire("m3", [(right + 39, SIDE - 15.4), (right + 39, s + BUS["vrefn"])], 0.4)
