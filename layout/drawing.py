@@ -96,13 +96,6 @@ class Canvas:
     def via3(self, x, y, columns=1, rows=1):
         self.via("via3", x, y, columns, rows)
 
-    def stack(self, x, y, top="m3", columns=1, rows=1):
-        """Vias from m1 up to the named metal."""
-        for cut, metal in (("via1", "m2"), ("via2", "m3"), ("via3", "m4")):
-            self.via(cut, x, y, columns, rows)
-            if metal == top:
-                return
-
     # device parts
 
     def strap(self, xc, y1, y2):
