@@ -8,6 +8,7 @@ from drawing import snap
 # array pitch, mim side and the strip of switches and drivers above the array
 PITCH = 13.0
 SIDE = 9.8
+MIM_X = 1.6            # unit's left edge in its column
 GAP = 4.0              # between mim rows: 1.34 clearance, 1.32 shield, 1.34 clearance
 COLUMNS = 16           # 14 units with a dummy column at each end
 STRIP = SIDE + GAP + SIDE + 1.6
@@ -285,7 +286,7 @@ def build():
     for column in range(COLUMNS):
         x = PITCH * column
         for level in (-1, 0, 1):
-            top.place(cap, x + 1.6, level * row)
+            top.place(cap, x + MIM_X, level * row)
         if column in (0, COLUMNS - 1):
             continue
         positive = column % 2 == 1
@@ -304,10 +305,10 @@ def build():
     for level in (-1, 1):
         y = level * row
         for column in range(COLUMNS - 1):
-            x = PITCH * column
-            top.rect("m3", x + 11.4, y + 3.9, x + 14.6, y + 5.9)
-            top.rect("m4", x + 11.2, y + 3.9, x + 14.8, y + 5.9)
-            top.cuts("via3", x + 11.9, y + 4.1, x + 14.1, y + 5.7, 0.2, 0.4)
+            near, far = PITCH * column + MIM_X + SIDE, PITCH * (column + 1) + MIM_X
+            top.rect("m3", near, y + 3.9, far, y + 5.9)
+            top.rect("m4", near - 0.2, y + 3.9, far + 0.2, y + 5.9)
+            top.cuts("via3", near + 0.5, y + 4.1, far - 0.5, y + 5.7, 0.2, 0.4)
     for column in (0, COLUMNS - 1):
         x = PITCH * column
         top.rect("m3", x + 5.5, -GAP, x + 7.5, 0.0)
@@ -348,7 +349,7 @@ def build():
         end = right + 39.2 if name == "vrefn" else x2 + 0.5
         top.rect("m3", x1, s + y - BUS_WIDTH[name] / 2, end, s + y + BUS_WIDTH[name] / 2)
         top.label("m3", name, x1 + 0.5, s + y)
-    for k in range(7):
+    for k in range((COLUMNS - 2) // 2):
         left = PITCH * (1 + 2 * k) + 5.0
         top.rect("m3", left - 0.2, s + BIT - 0.2, left + PITCH + 0.2, s + BIT + 0.2)
         top.label("m3", f"b{k}", left + PITCH / 2, s + BIT)
