@@ -4,4 +4,4 @@ With OTA1 and the DAC extracted, VDDA rejection at tt without mismatch was 81.6 
 
 The lower input row is now the upper one turned through 180 degrees with its buses and ties. A gate lane runs over the outer finger of each upper device and over the inner finger of each lower one, so that no two lanes share a column, and two m4 tracks between the rows join them and leave the block side by side on its left edge. Every other row holds its n-side device left of the axis and its p-side device right of it, the folding sources as interleaved pairs, so the block is its own mirror image with the sides exchanged. Exact symmetry is not possible for a cross-coupled pair, because a net with devices on both sides of the axis must cross it, and its mirror image would cross at the same place on the same layer. The input tracks and the fold buses therefore keep one crossing each, placed where both nets see the same surroundings.
 
-Extracted, inp and inn now carry 27.48 and 27.46 fF, outp and outn 41.55 and 41.72 fF, and the rejection at tt without mismatch is 108.4 dB (`signoff sim signoff/ludem.toml psrr --corner tt --samples 0`, OTA1 and the DAC extracted). A unit test on the netlist of `signoff extract` holds the inputs within 0.3 fF and the outputs within 1 fF of each other.
+Extracted, inp and inn now carry 27.47 and 27.45 fF (10.71 and 10.70 fF of it to tail), outp and outn 41.54 and 41.70 fF, and the rejection at tt without mismatch is 109.9 dB (`signoff sim signoff/ludem.toml psrr --corner tt --samples 0`, OTA1 and the DAC extracted). A unit test on the netlist of `signoff extract` holds the inputs within 0.3 fF and the outputs within 1 fF of each other.
