@@ -53,7 +53,7 @@ layout-setup:
 
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.py | layout-setup
+build/layout/%.gds: layout/%.py layout/drawing.py | layout-setup
 	@mkdir -p build/layout
 	$(PYTHON_EXE) $< $@
 
