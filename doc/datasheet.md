@@ -99,9 +99,19 @@ kT/C noise of the DAC units (both phases) and of Cs2 and OTA1's thermal and flic
 
 OTA1 and the DAC are drawn by the klayout.db scripts `layout/ota1.py` and `layout/dac.py` (`make layout`), checked by the sign-off with the kit's KLayout deck, Magic's rules and netgen, and simulated from Magic's extraction (capacitance only) in every bench of `signoff/ludem.toml`. The pictures are drawn by `layout/plot.py` (`make plots`).
 
-OTA1 places its input pair as a cross-quad in two rows, with a dummy at each end of both rows and its own n-well on the common source. The folding sources, PMOS sources and both cascode pairs are interdigitated ABBA with dummies at the ends of each row, and the tail is split into two halves at the ends of the source row. Every group has its own guard ring, the CMFB capacitors and switches are mirrored left and right, and the two output routes are mirror images.
+OTA1 is drawn from a table of device sizes by `layout/ota1.py`, and both scripts take their layers, contacts, via arrays, rows, rings, MIM units and labels from `layout/drawing.py`, so positions follow from device sizes and pitches. The input pair is a cross-quad in two rows, and the lower row is the upper one turned through 180 degrees with its buses and ties. Two m4 tracks between the rows join the gates and leave side by side on the left edge. Every other row holds its n-side device left of the axis and its p-side device right of it, with the folding sources as interleaved pairs, so the block is its own mirror image with the two sides exchanged. A grounded p+ ring surrounds the input well, every supply strap, lane and ring joint has a 2 x 2 via array, and the CMFB clock lines run above a grounded line with the bias lines below it.
 
-The DAC places its fourteen units in the middle row of a 16 x 3 array whose other 34 positions are dummy units on vss, with each positive unit beside its negative twin (up0, un0, up1, un1 and so on). Each unit's switches and bit inverter sit in a tile above its column. The top-plate buses run on met4 over a grounded met3 shield, one above and one below the unit row, with equal lengths to the reset and share gates, and only the bottom-plate wires cross them, at right angles under the shield. Magic's extraction adds about 8.5 fF of fringe from each unit's top plate to its own bottom plate, which raises c1 to about 0.52 (the fitted c1 of `make offsets`).
+| Extracted net (`signoff extract signoff/ota1.toml ota1`) | Before the redraw | Now |
+|---|---|---|
+| inp, inn | 29.30, 26.18 fF | 27.47, 27.45 fF |
+| outp, outn | 47.41, 48.77 fF | 41.54, 41.70 fF |
+| vbn to p1 | 4.10 fF | 0.16 fF |
+
+`tests/test_layout.py` extracts OTA1 and holds inp and inn within 0.3 fF and outp and outn within 1 fF. With the redrawn quad, PSRR at 100 kHz at tt without mismatch is 109.9 dB with OTA1 and the DAC extracted, against 81.6 dB before and 119.07 dB from the schematics (`signoff sim signoff/ludem.toml psrr --corner tt --samples 0`, with and without `--schematic`, before OTA2 and the reset were changed).
+
+The DAC places its fourteen units in the middle row of a 16 x 3 array whose other 34 positions are dummy units on vss, with each positive unit beside its negative twin (up0, un0, up1, un1 and so on). Each unit's switches and bit inverter sit in a tile above its column, and the phase columns lie left of the top-plate switches, so the summing pads leave on m4 to the right edge without crossing a clock wire, behind a grounded m2 strip. The top-plate buses run on met4 over a grounded met3 shield, one above and one below the unit row, with equal lengths to the reset and share gates, and only the bottom-plate wires cross them, at right angles under the shield. Magic's extraction adds about 8.5 fF of fringe from each unit's top plate to its own bottom plate, which raises c1 to about 0.52 (the fitted c1 of `make offsets`).
+
+The sign-off does not run the kit's density or antenna rules on the drawn blocks, so their DRC figures (zero errors in the KLayout deck and in Magic) exclude them. Neither block carries the kit's fill-obstruction layers: drawn over the input quad they made Magic's extraction drop most of the coupling under them (inp fell from 27.48 to 11.20 fF with no conductor moved), so every bench would simulate a lighter summing node than the silicon has. Fill, its obstruction and the density rules are left to the chip's assembly.
 
 ![ota1 layout](ota1_layout.png) ![dac layout](dac_layout.png)
 
