@@ -33,10 +33,15 @@ def main():
     # the tone with every noise source, then the ripple alone against the quantization floor
     levels, cpu["model_tone"] = tone_run(values, folder / "tone", seed, noise=True)
     rippled, cpu["model_ripple"] = tone_run(values, folder / "ripple", seed, ripple_v=RIPPLE_V, ripple_hz=RIPPLE_HZ)
+    floor, cpu["model_floor"] = tone_run(values, folder / "floor", seed)
+    spur, resolved = spectrum.spur_above_floor_dbfs(rippled, floor, RIPPLE_HZ)
 
     print(f"sndr_db = {spectrum.sndr_db(levels, run.TONE_BIN):.2f}")
     print(f"sfdr_dbc = {spectrum.sfdr_dbc(levels, run.TONE_BIN):.2f}")
-    print(f"ripple_spur_dbfs = {spectrum.power_dbfs(rippled, RIPPLE_HZ):.2f}")
+    print(f"ripple_spur_dbfs = {spur:.2f}")
+    print(f"ripple_floor_dbfs = {spectrum.power_dbfs(floor, RIPPLE_HZ):.2f}")
+    print(f"ripple_record_dbfs = {spectrum.power_dbfs(rippled, RIPPLE_HZ):.2f}")
+    print(f"ripple_above_floor = {int(resolved)}")
 
     units = np.array(measured["units_f"]["p"] + measured["units_f"]["n"])
     print(f"c1 = {sum(measured['units_f']['p']) / measured['integrator1_f']['p']:.4f}")

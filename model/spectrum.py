@@ -93,7 +93,7 @@ def sfdr_dbc(signal, tone_bin, length=RECORD):
     return 10 * np.log10(tone_power(spectrum, tone_bin) / spur)
 
 
-def power_dbfs(signal, hz, length=RECORD):
+def _power_at(signal, hz, length):
     # a frequency off the bin grid still has its whole main lobe within LOBE bins
     position = hz * length / SAMPLE_HZ
     if not LOBE <= position <= length / 2 - LOBE:
@@ -101,7 +101,27 @@ def power_dbfs(signal, hz, length=RECORD):
     spectrum = power_spectrum(signal, length)
     bins = np.arange(int(np.ceil(position - LOBE)), int(np.floor(position + LOBE)) + 1)
     bins = bins[np.abs(bins - position) < LOBE]
-    total = float(np.sum(spectrum[bins]))
+    return float(np.sum(spectrum[bins]))
+
+
+def power_dbfs(signal, hz, length=RECORD):
+    total = _power_at(signal, hz, length)
     if total <= 0:
         raise ValueError(f"no power at {hz} Hz")
     return 10 * np.log10(total)
+
+
+def spur_above_floor_dbfs(signal, floor, hz, length=RECORD):
+    """Spur at hz in signal, less the power of a record without it in the same bins.
+
+    Returns the spur in dBFS and whether it stands clear of the floor. A spur of less
+    than the floor's own power cannot be told from the scatter of the floor between
+    records, so the larger of the two records is returned in its place as a bound.
+    """
+    total = _power_at(signal, hz, length)
+    alone = _power_at(floor, hz, length)
+    if alone <= 0:
+        raise ValueError(f"the record without the spur holds no power at {hz} Hz")
+    if total > 2 * alone:
+        return 10 * np.log10(total - alone), True
+    return 10 * np.log10(max(total, alone)), False

@@ -107,3 +107,59 @@ def test_codes_out_of_range_fail(codes):
 def test_tone_outside_the_band_fails(bin_position):
     with pytest.raises(ValueError):
         spectrum.sndr_db(tone(), bin_position)
+
+
+RIPPLE_HZ = 100e3
+
+
+def ripple(level_dbfs):
+    return 10 ** (level_dbfs / 20) * np.sin(2 * np.pi * RIPPLE_HZ * n / 8e6 + 0.7)
+
+
+def floor(seed, rms=3e-5):
+    # noise over bins 380 to 440, around 100 kHz (bin 409.6)
+    return band_noise(380, 440, rms, seed)
+
+
+def test_floor_level_in_the_spur_bins():
+    level = spectrum.power_dbfs(floor(21), RIPPLE_HZ)
+    assert -100 < level < -80
+
+
+@pytest.mark.parametrize("level", [-60.0, -66.0])
+def test_spur_above_its_floor(level):
+    spur, resolved = spectrum.spur_above_floor_dbfs(ripple(level) + floor(21), floor(22), RIPPLE_HZ)
+    assert resolved
+    assert spur == pytest.approx(level, abs=0.3)
+
+
+@pytest.mark.parametrize("power_ratio, above_db, resolved", [(3.0, 3.01, True), (1.5, 1.76, False)])
+def test_floor_is_subtracted_in_the_same_bins(power_ratio, above_db, resolved):
+    # a record holding the floor's own waveform scaled has an exactly known excess
+    alone = floor(22)
+    spur, found = spectrum.spur_above_floor_dbfs(np.sqrt(power_ratio) * alone, alone, RIPPLE_HZ)
+    assert found == resolved
+    assert spur - spectrum.power_dbfs(alone, RIPPLE_HZ) == pytest.approx(above_db, abs=0.01)
+
+
+def test_spur_below_its_floor_is_bounded_by_the_records():
+    signal, alone = ripple(-130) + floor(21), floor(22)
+    spur, resolved = spectrum.spur_above_floor_dbfs(signal, alone, RIPPLE_HZ)
+    assert not resolved
+    bound = max(spectrum.power_dbfs(signal, RIPPLE_HZ), spectrum.power_dbfs(alone, RIPPLE_HZ))
+    assert spur == pytest.approx(bound, abs=1e-9)
+
+
+def test_swapped_records_are_not_taken_for_a_spur():
+    spur, resolved = spectrum.spur_above_floor_dbfs(floor(22), ripple(-60) + floor(21), RIPPLE_HZ)
+    assert not resolved
+    assert spur == pytest.approx(-60, abs=0.3)
+
+
+@pytest.mark.parametrize(
+    "signal, alone",
+    [(None, np.zeros(N)), (np.zeros(N - 1), floor(22)), (np.full(N, np.nan), floor(22)), (floor(21), np.zeros(N))],
+)
+def test_missing_short_garbled_or_empty_floor_fails(signal, alone):
+    with pytest.raises(ValueError):
+        spectrum.spur_above_floor_dbfs(signal, alone, RIPPLE_HZ)
