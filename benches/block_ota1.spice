@@ -78,6 +78,16 @@ let gain = real((v(i1n) - v(i1p))/(v(sum1p) - v(sum1n)))
 echo "gain = $&gain"
 set gain = "$&gain"
 
+* noise at the summing nodes, kept by Ci1 when phi2e falls, so referred to the input
+* The summaries list every device, and only xota1's are counted. KLU stays off, because
+* it breaks the noise analysis.
+if noise_run = 1
+  noise v(sum1p, sum1n) vdrivep dec 10 244 10g 1
+  print all > noise_wide.txt
+  noise v(sum1p, sum1n) vdrivep dec 20 244 125k 1
+  print all > noise_band.txt
+end
+
 * vdda to the differential output, and cs/ci1, at 100 kHz
 if coupling = 1
   alter vdcp acmag = 0

@@ -32,18 +32,18 @@ xint2 i1p i1n sum2p sum2n qp qn vcm vrefn p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b vd
 xota2 sum2p sum2n qn qp cmfb2 cmfbgate2 vcm vbp vbpc2 vbnc vbn p1 p1_b p2 p2_b vdda 0 ota2
 
 * first integrator output through about the closed-loop output resistance of ota1
+* The clocked run adds the sequence of vexcitep and vexciten, which the block runs write
+* in series with these sources and which stays at zero for the first cycles.
 vi1p i1p_source 0 pwl(0 0.9 5n 0.9 6n 0.92 65n 0.92 66n 0.8)
 vi1n i1n_source 0 pwl(0 0.9 5n 0.9 6n 0.88 65n 0.88 66n 1.0)
-ri1p i1p_source i1p 1k
-ri1n i1n_source i1n 1k
+ri1p i1p_drive i1p 1k
+ri1n i1n_drive i1n 1k
 cwire_i1p i1p 0 30f
 cwire_i1n i1n 0 30f
 
-* quantizer load, the seven comparator input filters of a side as one resistor and capacitor
-xfilterp qp filterp 0 sky130_fd_pr__res_high_po w=7 l=10.7
-xfiltern qn filtern 0 sky130_fd_pr__res_high_po w=7 l=10.7
-xloadp filterp 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=84
-xloadn filtern 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=84
+* The block runs add the quantizer load: the comparator input filters alone for the
+* AC runs, and the seven comparators on their ladder, clocked by latch, for the clocked
+* run, whose kick-back slows Q's settling.
 cwire_qp qp 0 40f
 cwire_qn qn 0 40f
 iprobep 0 qp dc 0 ac 0
@@ -173,7 +173,8 @@ end
 
 if operation = 1
 
-  * clocked at zero input, for the output common mode in operation
+  * clocked, first at zero input for the output common mode in operation, then with
+  * a new I1 at each phi2 for the coefficients of the second integrator
   alter @vi1p[pwl] = [ 0 0.9 1 0.9 ]
   alter @vi1n[pwl] = [ 0 0.9 1 0.9 ]
   alter @vphi1[pulse] = [ 0 $vddd_level 61.5n 1n 1n 56.5n 125n ]
@@ -184,10 +185,11 @@ if operation = 1
   alter @vphi2b[pulse] = [ 0 $vddd_level 56.5n 1n 1n 67n 125n ]
   alter @vphi2e[pulse] = [ $vddd_level 0 54.5n 1n 1n 69n 125n ]
   alter @vphi2eb[pulse] = [ 0 $vddd_level 54.5n 1n 1n 69n 125n ]
+  alter @vlatch[pulse] = [ 0 $vddd_level 54.5n 1n 1n 69n 125n ]
   let stop = 125n*cycles
-  save v(qp) v(qn)
+  save v(qp) v(qn) v(i1p) v(i1n)
   tran 0.2n $&stop 0 1n
-  wrdata ota2_clocked.txt v(qp) v(qn)
+  wrdata ota2_clocked.txt v(qp) v(qn) v(i1p) v(i1n)
 end
 .endc
 .end

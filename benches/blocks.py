@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import noise_budget  # noqa: E402
 import record  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,8 +19,8 @@ BENCHES = ROOT / "benches"
 KIT_LIBRARY = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 CELLS = ["clocks", "bias", "dac", "int1_caps", "ota1", "int2_net", "ota2", "ladder", "comparator"]
 
-PARTS = ("capacitors", "gains", "dynamics", "thresholds", "coupling")
-MEAN_CODE_PARTS = ("capacitors", "gains", "thresholds")
+PARTS = ("capacitors", "gains", "dynamics", "integrator2", "thresholds", "coupling", "noise")
+MEAN_CODE_PARTS = ("capacitors", "gains", "integrator2", "thresholds")
 UNITS = 7
 COMPARATORS = 7
 VCM = 0.9
@@ -36,10 +37,32 @@ SMALL_STEP = (5e-9, 65e-9)
 LARGE_STEP = (65e-9, 125e-9)
 
 # ota2 clocked run
-# Q is read 1 ns before phi2e falls, and the first two cycles still carry the start.
-CLOCKED_CYCLES = 10
+# Q and I1 are read 1 ns before phi2e falls, and the first two cycles still carry the
+# start. I1 rests at zero for the common mode, then takes a new level (differential
+# volts) at each rise of phi2, in steps of at most 0.12 V as in operation, which move
+# Q over about +-0.3 V.
+CLOCKED_ZERO = 10
 CLOCKED_SAMPLE = 54e-9
+CLOCKED_SETTLED = 123.5e-9
 CLOCKED_SKIP = 2
+EXCITATION_V = (
+    -0.113, -0.046, -0.067, -0.017, -0.016, 0.003, 0.113, 0.150, 0.130, 0.041,
+    -0.072, 0.045, -0.045, 0.045, -0.056, -0.057, -0.122, -0.051, 0.045, 0.150,
+)
+CLOCKED_CYCLES = CLOCKED_ZERO + len(EXCITATION_V)
+EXCITATION_DELAY = 0.5e-9
+STEP_SHAPE_FINE = 12e-9
+STEP_SHAPE_TAIL = 100
+
+# second integrator fit
+FIT_CYCLES = 12
+FIT_MISFIT = 0.05
+FIT_CONDITION = 1e3
+SAMPLE_GAIN_RANGE = (0.25, 4.0)
+FEEDFORWARD_GAIN_RANGE = (0.5, 8.0)
+LEAK_RANGE = (-0.1, 0.5)
+UNSETTLED_RANGE = (-0.05, 0.5)
+OFFSET_LIMIT = 0.05
 
 # threshold search
 SEARCH_FIRST = 10
@@ -200,6 +223,12 @@ def search_thresholds(table, first, second, period=record.PERIOD, read=DECISION_
     return [found[0] for found in results], [found[1] for found in results], float(common[0]), float(common[-1])
 
 
+def common_mode_error_mv(output_cm):
+    if isinstance(output_cm, bool) or not isinstance(output_cm, (int, float)) or not math.isfinite(output_cm):
+        raise ValueError(f"Q's common mode reads {output_cm!r}")
+    return 1e3 * (output_cm - VCM)
+
+
 def second_common_mode(output_cm):
     # the slope needs two points well apart
     if abs(output_cm - VCM) >= CM_SEPARATION:
@@ -224,9 +253,10 @@ class Runner:
         self.models = list(models)
         self.cpu = {}
 
-    def deck(self, name, parameters=(), controls=()):
+    def deck(self, name, parameters=(), controls=(), label=None):
         body = (BENCHES / f"block_{name}.spice").read_text().split("\n", 1)
         lines = [body[0], *self.models, *parameters, *[f".csparam {item}" for item in controls], body[1]]
+        name = label or name
         path = self.folder / f"block_{name}.sp"
         path.write_text("\n".join(lines))
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -271,7 +301,7 @@ def capacitor_results(figures):
     }
 
 
-def ota1(runner, caps, dynamics, coupling):
+def ota1_loads(caps):
     loads = {}
     for side in "pn":
         sampling = sum(caps[f"unit_{side}{i}"] for i in range(UNITS))
@@ -281,7 +311,13 @@ def ota1(runner, caps, dynamics, coupling):
     if min(loads.values()) <= 0:
         raise ValueError("the capacitor run gives a summing node smaller than its units")
     parameters = [".param " + " ".join(f"{name}={value:.6e}" for name, value in loads.items())]
-    text = runner.deck("ota1", parameters, [f"dynamics={int(dynamics)}", f"coupling={int(coupling)}"])
+    return parameters
+
+
+def ota1(runner, caps, dynamics, coupling):
+    parameters = ota1_loads(caps)
+    controls = [f"dynamics={int(dynamics)}", f"coupling={int(coupling)}", "noise_run=0"]
+    text = runner.deck("ota1", parameters, controls)
     names = ["output_cm", "output_difference", "summing_cm", "gain"]
     names += ["supply_gain", "cs_ci1_ratio"] if coupling else []
     names += ["gain_at_range", "swing", "limit"] if dynamics else []
@@ -293,13 +329,48 @@ def ota1(runner, caps, dynamics, coupling):
             raise ValueError(f"cs/ci1 reads {figures['cs_ci1_ratio']:.4f}")
         result["vdda_coupling"] = figures["supply_gain"] / figures["cs_ci1_ratio"]
     if dynamics:
-        result.update(amplifier_dynamics(runner.table("ota1_steps.txt"), "v(i1p)", "v(i1n)", figures))
+        table = runner.table("ota1_steps.txt")
+        result.update(amplifier_dynamics(table, "v(i1p)", "v(i1n)", figures))
+        result["step_shape"] = step_shape(table["time"], table["v(i1p)"] - table["v(i1n)"])
     return result
 
 
-def ota2(runner, dynamics, operation):
-    controls = [f"dynamics={int(dynamics)}", f"operation={int(operation)}", f"cycles={CLOCKED_CYCLES}"]
-    text = runner.deck("ota2", controls=controls)
+def step_shape(time, output, start=SMALL_STEP[0], stop=SMALL_STEP[1]):
+    """OTA1's small-step response from start, as times from the step and shares of its size.
+
+    It keeps the kick of the DAC charge through Ci1 and OTA1's settling, which the
+    clocked run of the second integrator gives I1 at each phi2.
+    """
+    grid, wave = segment(time, output, start, stop)
+    step = wave[-1] - wave[0]
+    if abs(step) < 1e-6:
+        raise ValueError("OTA1's output did not step")
+    shape = (wave - wave[0]) / step
+    if np.ptp(shape[-STEP_SHAPE_TAIL:]) > 1e-3:
+        raise ValueError("OTA1's small step has not settled by the end of its window")
+
+    # fine while the kick lasts, coarse on the tail
+    offsets = np.concatenate([np.arange(0, STEP_SHAPE_FINE, 0.5e-9), np.arange(STEP_SHAPE_FINE, stop - start, 4e-9)])
+    return offsets, np.interp(offsets, grid - start, shape)
+
+
+def ota1_noise(runner, caps):
+    # thermal noise sampled once a cycle keeps 1/OSR in band, as in the noise budget
+    controls = ["dynamics=0", "coupling=0", "noise_run=1"]
+    text = runner.deck("ota1", ota1_loads(caps), controls, label="ota1_noise")
+    check_operating_point("ota1", read_figures(text, ["output_cm", "output_difference", "summing_cm", "gain"]))
+    try:
+        wide = noise_budget.read_totals(runner.folder / "noise_wide.txt")
+        band = noise_budget.read_totals(runner.folder / "noise_band.txt")
+    except OSError as error:
+        raise RuntimeError(f"the noise run wrote no summary: {error}") from None
+    thermal, flicker = noise_budget.ota1_power(wide, band)
+    return {"thermal_inband_v": math.sqrt(thermal), "flicker_inband_v": math.sqrt(flicker)}
+
+
+def ota2(runner, dynamics):
+    controls = [f"dynamics={int(dynamics)}", "operation=0", f"cycles={CLOCKED_CYCLES}"]
+    text = runner.deck("ota2", [*quantizer_load(False), excitation_sources(())], controls)
     names = ["output_cm", "output_difference", "summing_cm", "gain", "output_resistance"]
     names += ["gain_at_range", "swing", "limit"] if dynamics else []
     figures = read_figures(text, names)
@@ -307,12 +378,104 @@ def ota2(runner, dynamics, operation):
     result = {"gain": figures["gain"], "output_resistance": figures["output_resistance"]}
     if dynamics:
         result.update(amplifier_dynamics(runner.table("ota2_steps.txt"), "v(qp)", "v(qn)", figures))
-    if operation:
-        table = runner.table("ota2_clocked.txt")
-        times = np.arange(CLOCKED_CYCLES) * record.PERIOD + CLOCKED_SAMPLE
-        common = (record.sample(table, "v(qp)", times) + record.sample(table, "v(qn)", times)) / 2
-        result["output_cm_v"] = settled_level(common[CLOCKED_SKIP:])
     return result
+
+
+def excitation_sources(levels, shape=None, zero=CLOCKED_ZERO, period=record.PERIOD):
+    points = [(0.0, 0.0)]
+    previous = 0.0
+    for n, level in enumerate(levels, start=zero):
+        start = n * period + EXCITATION_DELAY
+        points += [(start + time, previous + (level - previous) * share) for time, share in zip(*shape)]
+        previous = level
+    lines = []
+    for side, sign in (("p", 0.5), ("n", -0.5)):
+        steps = [f"{time:.4e} {sign * level:.6f}" for time, level in points]
+        rows = [" ".join(steps[k : k + 8]) for k in range(0, len(steps), 8)]
+        lines.append(f"vexcite{side} i1{side}_drive i1{side}_source pwl(" + "\n+ ".join(rows) + ")")
+    return "\n".join(lines)
+
+
+def quantizer_load(comparators):
+    if not comparators:
+        return [f".include {BENCHES / 'loop_quantizer_load.spice'}"]
+    return [
+        f".include {BENCHES / 'loop_quantizer.spice'}",
+        "vrefp_source refp_source 0 1.3",
+        "rrefp refp_source vrefp 50",
+        "vlatch latch_source 0 pulse(0 0 54.5n 1n 1n 69n 125n)",
+        "rlatch latch_source latch 100",
+    ]
+
+
+def clocked(runner, shape):
+    controls = ["dynamics=0", "operation=1", f"cycles={CLOCKED_CYCLES}"]
+    lines = [*quantizer_load(True), excitation_sources(EXCITATION_V, shape)]
+    text = runner.deck("ota2", lines, controls, label="integrator2")
+    check_operating_point("ota2", read_figures(text, ["output_cm", "output_difference", "summing_cm", "gain"]))
+    table = runner.table("ota2_clocked.txt")
+    cycles = np.arange(CLOCKED_CYCLES)
+
+    # read as the comparators decide, and settled at the end of the next phi1
+    reads = cycles * record.PERIOD + CLOCKED_SAMPLE
+    ends = cycles * record.PERIOD + CLOCKED_SETTLED
+    common = (record.sample(table, "v(qp)", reads) + record.sample(table, "v(qn)", reads)) / 2
+    output_cm = settled_level(common[CLOCKED_SKIP:CLOCKED_ZERO])
+    i1 = record.sample(table, "v(i1p)", reads) - record.sample(table, "v(i1n)", reads)
+    q_read = record.sample(table, "v(qp)", reads) - record.sample(table, "v(qn)", reads)
+    q_settled = record.sample(table, "v(qp)", ends) - record.sample(table, "v(qn)", ends)
+    first = CLOCKED_ZERO - 1
+    return output_cm, integrator2_fit(i1[first:], q_read[first:], q_settled[first:])
+
+
+def integrator2_fit(i1, q_read, q_settled):
+    """Second integrator from I1 and Q, one value a cycle.
+
+    I1 and q_read are read as the comparators decide, at the end of phi2, and q_settled
+    at the end of the phi1 after it. Fits the charge balance
+    Qs[n] - Qs[n-1] = a2 I1[n-1] + a1 (I1[n] - I1[n-1]) - leak Qs[n-1] + c
+    and the share of each step still missing when the comparators decide,
+    Qs[n] - Qr[n] = unsettled (Qs[n] - Qs[n-1]), over every cycle after the first.
+    """
+    i1, q_read, q_settled = (np.asarray(values, dtype=float) for values in (i1, q_read, q_settled))
+    if i1.ndim != 1 or i1.shape != q_read.shape or i1.shape != q_settled.shape or i1.size < FIT_CYCLES + 1:
+        raise ValueError(f"the second integrator fit needs I1 and Q of at least {FIT_CYCLES + 1} cycles")
+    if not all(np.all(np.isfinite(values)) for values in (i1, q_read, q_settled)):
+        raise ValueError("the second integrator record holds values that are not numbers")
+    steps = np.diff(q_settled)
+    design = np.column_stack([i1[:-1], np.diff(i1), -q_settled[:-1], np.ones(steps.size)])
+    if np.linalg.cond(design) > FIT_CONDITION:
+        raise ValueError("I1 and Q do not move enough to separate the coefficients")
+    solution = np.linalg.lstsq(design, steps, rcond=None)[0]
+    sample, feedforward, leak, offset = (float(value) for value in solution)
+    scale = float(np.sqrt(np.mean(steps**2)))
+    misfit = float(np.sqrt(np.mean((steps - design @ solution) ** 2)))
+    if misfit > FIT_MISFIT * scale:
+        raise ValueError(f"Q's steps miss the charge balance by {1e3 * misfit:.2f} mV rms")
+
+    missing = q_settled[1:] - q_read[1:]
+    unsettled = float(np.dot(missing, steps) / np.dot(steps, steps))
+    if np.sqrt(np.mean((missing - unsettled * steps) ** 2)) > FIT_MISFIT * scale:
+        raise ValueError("Q's unsettled part does not follow its steps")
+
+    for name, value, (low, high) in (
+        ("a2", sample, SAMPLE_GAIN_RANGE),
+        ("a1", feedforward, FEEDFORWARD_GAIN_RANGE),
+        ("leak", leak, LEAK_RANGE),
+        ("unsettled share", unsettled, UNSETTLED_RANGE),
+    ):
+        if not low < value < high:
+            raise ValueError(f"the second integrator's {name} = {value:.4f} lies outside {low} to {high}")
+    if abs(offset) > OFFSET_LIMIT:
+        raise ValueError(f"the second integrator's offset is {1e3 * offset:.1f} mV a cycle")
+    return {
+        "sample_gain": sample,
+        "feedforward_gain": feedforward,
+        "leak": leak,
+        "offset_v": offset,
+        "unsettled_share": unsettled,
+        "misfit_v": misfit,
+    }
 
 
 def amplifier_dynamics(table, positive, negative, figures):
@@ -350,26 +513,37 @@ def run(folder, models, parts=PARTS):
     runner = Runner(folder, models)
     blocks = {}
 
-    if parts & {"capacitors", "gains", "dynamics", "coupling"}:
+    if parts & {"capacitors", "gains", "dynamics", "coupling", "noise", "integrator2", "thresholds"}:
         caps = capacitors(runner)
         if "capacitors" in parts:
             blocks.update(capacitor_results(caps))
 
-    if parts & {"gains", "dynamics", "coupling"}:
-        first = ota1(runner, caps, "dynamics" in parts, "coupling" in parts)
+    clocking = bool(parts & {"integrator2", "thresholds"})
+    if parts & {"gains", "dynamics", "coupling"} or clocking:
+        first = ota1(runner, caps, "dynamics" in parts or clocking, "coupling" in parts)
+        shape = first.pop("step_shape", None)
         if "coupling" in parts:
             blocks["vdda_coupling"] = first.pop("vdda_coupling")
         if parts & amplifiers:
             blocks["ota1"] = first
+            if "dynamics" not in parts:
+                for name in ("tau_s", "slew_v_per_s", "swing_v", "limit_v"):
+                    first.pop(name, None)
+    if "noise" in parts:
+        blocks.setdefault("ota1", {}).update(ota1_noise(runner, caps))
 
     if parts & {"gains", "dynamics", "thresholds"}:
-        second = ota2(runner, "dynamics" in parts, "thresholds" in parts)
+        second = ota2(runner, "dynamics" in parts)
         resistance = second.pop("output_resistance")
         if parts & amplifiers:
             blocks["ota2"] = second
+    if clocking:
+        output_cm, coefficients = clocked(runner, shape)
+        blocks.setdefault("ota2", {})["output_cm_v"] = output_cm
+        if "integrator2" in parts:
+            blocks["integrator2"] = coefficients
         if "thresholds" in parts:
-            blocks.setdefault("ota2", {})["output_cm_v"] = second["output_cm_v"]
-            blocks["thresholds_v"], blocks["threshold_cm_gain"] = thresholds(runner, second["output_cm_v"], resistance)
+            blocks["thresholds_v"], blocks["threshold_cm_gain"] = thresholds(runner, output_cm, resistance)
     return blocks, runner.cpu
 
 
@@ -394,6 +568,8 @@ def check_complete(blocks):
         numbers([blocks[key]["p"], blocks[key]["n"]])
     for side in "pn":
         numbers(blocks["units_f"][side], UNITS)
+    numbers([blocks["integrator2"][name] for name in ["sample_gain", "feedforward_gain", "leak", "offset_v", "unsettled_share"]])
+    numbers([blocks["ota1"]["thermal_inband_v"], blocks["ota1"]["flicker_inband_v"]])
     for key, extra in (("ota1", []), ("ota2", ["output_cm_v"])):
         numbers([blocks[key][name] for name in ["gain", "tau_s", "slew_v_per_s", "swing_v", "limit_v", *extra]])
         if not blocks[key]["limit_v"] >= blocks[key]["swing_v"]:
@@ -408,7 +584,7 @@ def check_complete(blocks):
 def write_blocks(path, blocks, context):
     check_complete(blocks)
     document = {**context, **{key: blocks[key] for key in (
-        "units_f", "integrator1_f", "sample2_f", "feedforward_f", "integrator2_f",
+        "units_f", "integrator1_f", "sample2_f", "feedforward_f", "integrator2_f", "integrator2",
         "ota1", "ota2", "thresholds_v", "threshold_cm_gain", "vdda_coupling",
     )}}
     Path(path).write_text(json.dumps(document, indent=2) + "\n")

@@ -53,7 +53,17 @@ def main():
         print(f"ota{k}_tau_ns = {1e9 * amplifier['tau_s']:.3f}")
         print(f"ota{k}_slew_v_per_us = {1e-6 * amplifier['slew_v_per_s']:.2f}")
         print(f"ota{k}_swing_v = {amplifier['swing_v']:.3f}")
+    second = measured["integrator2"]
+    print(f"a1 = {second['feedforward_gain']:.4f}")
+    print(f"a2 = {second['sample_gain']:.4f}")
+    print(f"q_leak_pct = {100 * second['leak']:.3f}")
+    print(f"q_offset_mv = {1e3 * second['offset_v']:.3f}")
+    print(f"q_unsettled_pct = {100 * second['unsettled_share']:.3f}")
+    print(f"integrator2_misfit_mv = {1e3 * second['misfit_v']:.3f}")
+    print(f"ota1_thermal_uv = {1e6 * measured['ota1']['thermal_inband_v']:.2f}")
+    print(f"ota1_flicker_uv = {1e6 * measured['ota1']['flicker_inband_v']:.2f}")
     print(f"q_cm_mv = {1e3 * measured['ota2']['output_cm_v']:.2f}")
+    print(f"q_cm_error_mv = {blocks.common_mode_error_mv(measured['ota2']['output_cm_v']):.2f}")
     for j in range(blocks.COMPARATORS):
         print(f"threshold{j}_mv = {1e3 * measured['thresholds_v'][j]:.2f}")
     print(f"vdda_rejection_db = {-20 * math.log10(measured['vdda_coupling']):.2f}")

@@ -39,20 +39,26 @@ def block_power(totals, block):
     return total - flicker, flicker
 
 
-def budget(wide, band, kelvin):
-    kt = BOLTZMANN * kelvin
+def ota1_power(wide, band):
+    # sampled white noise keeps 1/OSR of its power in band
     thermal, _ = block_power(wide, BLOCK)
     _, flicker = block_power(band, BLOCK)
+    return thermal / OSR, flicker
+
+
+def budget(wide, band, kelvin):
+    kt = BOLTZMANN * kelvin
+    thermal, flicker = ota1_power(wide, band)
     step = 2 * FULL_SCALE / (LEVELS - 1)
 
-    # sampled white noise keeps 1/OSR of its power in band, shaped noise less
+    # shaped noise keeps less than 1/OSR
     first_order = math.pi ** 2 / (3 * OSR ** 3)
     second_order = math.pi ** 4 / (5 * OSR ** 5)
     return {
         "quantization": step ** 2 / 12 * second_order,
         "sampling_ktc": 4 * kt / SAMPLING_CAPACITANCE / OSR,
         "second_ktc": QUANTIZER_GAIN ** 2 * 4 * kt / SECOND_SAMPLING_CAPACITANCE * first_order,
-        "ota1_thermal": thermal / OSR,
+        "ota1_thermal": thermal,
         "ota1_flicker": flicker,
         "ladder": QUANTIZER_GAIN ** 2 * 2 * kt / FILTER_CAPACITANCE * second_order,
     }

@@ -29,15 +29,20 @@ module ludem_model #(
   parameter real unit_n5_f = 200.0e-15,
   parameter real unit_n6_f = 200.0e-15,
 
-  // integrators, feedforward_p_f joins i1n to sum2p and feedforward_n_f joins i1p to sum2n
+  // first integrator, and Cs2 for its kT/C
   parameter real integrator1_p_f = 2.8e-12,
   parameter real integrator1_n_f = 2.8e-12,
   parameter real sample2_p_f = 125.0e-15,
   parameter real sample2_n_f = 125.0e-15,
-  parameter real feedforward_p_f = 250.0e-15,
-  parameter real feedforward_n_f = 250.0e-15,
-  parameter real integrator2_p_f = 125.0e-15,
-  parameter real integrator2_n_f = 125.0e-15,
+
+  // second integrator as measured in its clocked block run, differential and settled
+  // Q[n] = (1 - leak) Q[n-1] + sample I1[n-1] + feedforward (I1[n] - I1[n-1]) + offset,
+  // and the comparators see Q[n] short of its step by the unsettled share
+  parameter real integrator2_sample_v_per_v = 1.0,
+  parameter real integrator2_feedforward_v_per_v = 2.0,
+  parameter real integrator2_leak_per_cycle = 0.0,
+  parameter real integrator2_offset_v = 0.0,
+  parameter real integrator2_unsettled_share = 0.0,
 
   // amplifiers, differential output
   parameter real ota1_gain = 1.0e6,
@@ -45,10 +50,6 @@ module ludem_model #(
   parameter real ota1_slew_v_per_s = 1.0e10,
   parameter real ota1_swing_v = 1.2,
   parameter real ota1_limit_v = 1.2,
-  parameter real ota2_gain = 1.0e6,
-  parameter real ota2_tau_s = 0.5e-9,
-  parameter real ota2_slew_v_per_s = 1.0e10,
-  parameter real ota2_swing_v = 1.2,
   parameter real ota2_limit_v = 1.2,
 
   // comparators, differential threshold with Q's common mode at vcm_v
@@ -88,7 +89,7 @@ module ludem_model #(
   input  logic       rst_n,
   input  logic       rotate,
   output logic [2:0] code,
-  // differential integrator outputs at the end of phi2
+  // differential integrator outputs as the comparators decide
   output real        i1_v,
   output real        q_v
 );
@@ -108,14 +109,12 @@ module ludem_model #(
   // integrator outputs, as deviations from VCM
   real out1_p = 0.0;
   real out1_n = 0.0;
-  real out2_p = 0.0;
-  real out2_n = 0.0;
+  real out2 = 0.0;
 
   // samples of phi1
   real input_p = 0.0;
   real input_n = 0.0;
-  real held2_p = 0.0;
-  real held2_n = 0.0;
+  real held2 = 0.0;
   real phase2_rise_ns = -1.0;
 
   logic [6:0] decision = 7'd0;
@@ -207,12 +206,12 @@ module ludem_model #(
     end
   endtask
 
-  // a testbench loads a transistor run's state between phi1 rising and phi1e falling
+  // A testbench loads a transistor run's state between phi1 rising and phi1e falling,
+  // with Q as it has settled by then.
   task load_state(input real integrator1_v, input real integrator2_v);
     out1_p = 0.5 * integrator1_v;
     out1_n = -0.5 * integrator1_v;
-    out2_p = 0.5 * integrator2_v;
-    out2_n = -0.5 * integrator2_v;
+    out2 = integrator2_v;
     i1_v = integrator1_v;
     q_v = integrator2_v;
   endtask
@@ -298,8 +297,7 @@ module ludem_model #(
     end
     input_p = vinp + 0.5 * extra_v;
     input_n = vinn - 0.5 * extra_v;
-    held2_p = out1_p;
-    held2_n = out1_n;
+    held2 = out1_p - out1_n;
   end
 
   // the integrators settle while the top-plate switches are closed
@@ -312,6 +310,7 @@ module ludem_model #(
     real charge_n;
     real target_p;
     real target_n;
+    real target;
     real gain;
     real left;
     real start_p;
@@ -342,24 +341,14 @@ module ludem_model #(
     out1_p = target_p - left * (target_p - out1_p);
     out1_n = target_n - left * (target_n - out1_n);
 
-    // second integrator, Cff crossed
-    if (noise_on != 0) begin
-      held2_p += sample2_p_sigma_v * gauss();
-      held2_n += sample2_n_sigma_v * gauss();
-    end
-    charge_p = sample2_p_f * held2_p - feedforward_p_f * (out1_n - start_n);
-    charge_n = sample2_n_f * held2_n - feedforward_n_f * (out1_p - start_p);
-    gain = drooped(ota2_gain, out2_p - out2_n + charge_p / integrator2_p_f - charge_n / integrator2_n_f,
-                   ota2_swing_v);
-    target_p = balance(out2_p, charge_p, integrator2_p_f, feedforward_p_f, sample2_p_f, gain);
-    target_n = balance(out2_n, charge_n, integrator2_n_f, feedforward_n_f, sample2_n_f, gain);
-    limit(target_p, target_n, ota2_limit_v);
-    left = unsettled(target_p - target_n - (out2_p - out2_n), ota2_tau_s, ota2_slew_v_per_s, time_s);
-    out2_p = target_p - left * (target_p - out2_p);
-    out2_n = target_n - left * (target_n - out2_n);
-
+    // second integrator, Cs2's kT/C on both sides
+    if (noise_on != 0) held2 += sample2_p_sigma_v * gauss() - sample2_n_sigma_v * gauss();
+    target = (1.0 - integrator2_leak_per_cycle) * out2 + integrator2_sample_v_per_v * held2
+             + integrator2_feedforward_v_per_v * (out1_p - out1_n - start_p + start_n) + integrator2_offset_v;
+    target = (target > ota2_limit_v) ? ota2_limit_v : (target < -ota2_limit_v) ? -ota2_limit_v : target;
+    q_v = target - integrator2_unsettled_share * (target - out2);
+    out2 = target;
     i1_v = out1_p - out1_n;
-    q_v = out2_p - out2_n;
 
     // comparators
     for (int j = 0; j < 7; j++) decision[j] = (q_v > threshold[j]);

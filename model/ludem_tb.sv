@@ -19,7 +19,9 @@ module ludem_tb #(
   parameter integer start_cycle = -1,
   parameter real start_i1_v = 0.0,
   parameter real start_q_v = 0.0,
+  parameter integer replay_cycles = 0,
   parameter string raw_file = "start.hex",
+  parameter string replay_file = "replay.txt",
   parameter string record_file = "record.txt"
 );
 
@@ -48,6 +50,9 @@ module ludem_tb #(
   real q_v;
 
   logic [6:0] forced[0:(start_cycle < 0 ? 0 : start_cycle)];
+  logic [6:0] replay_raw[0:(replay_cycles < 1 ? 0 : replay_cycles - 1)];
+  real replay_i1_v[0:(replay_cycles < 1 ? 0 : replay_cycles - 1)];
+  real replay_q_v[0:(replay_cycles < 1 ? 0 : replay_cycles - 1)];
 
   ludem_model #(
     .noise_on(noise_on),
@@ -69,7 +74,9 @@ module ludem_tb #(
   );
 
   integer record;
+  integer states;
   integer first;
+  integer total;
   logic [2:0] registered;
   real x_fs;
 
@@ -81,16 +88,30 @@ module ludem_tb #(
       for (int n = 0; n <= start_cycle; n++)
         if ($isunknown(forced[n])) $fatal(1, "%s holds no raw bits for cycle %0d", raw_file, n);
     end
+
+    // Each replayed cycle starts from the transistor run's raw bits, I1 and Q of the
+    // cycle before, so every cycle is a one-cycle run of its own.
+    if (replay_cycles > 0) begin
+      first = 1;
+      states = $fopen(replay_file, "r");
+      if (states == 0) $fatal(1, "cannot read %s", replay_file);
+      for (int n = 0; n < replay_cycles; n++)
+        if ($fscanf(states, "%h %f %f\n", replay_raw[n], replay_i1_v[n], replay_q_v[n]) != 3)
+          $fatal(1, "%s holds no raw bits, I1 and Q for cycle %0d", replay_file, n);
+      $fclose(states);
+    end
+    total = (replay_cycles > 0) ? replay_cycles : first + cycles;
+
     record = $fopen(record_file, "w");
     if (record == 0) $fatal(1, "cannot write %s", record_file);
-    $fdisplay(record, "cycle code i1_v q_v");
+    $fdisplay(record, (replay_cycles > 0) ? "cycle code i1_v q_v decided" : "cycle code i1_v q_v");
 
     // the reset must see a falling edge
     #1000 rst_n = 1'b0;
     #(PERIOD / 2 - 1000) rst_n = 1'b1;
     #(PERIOD / 2 - LEAD);
 
-    for (int n = 0; n < first + cycles; n++) begin
+    for (int n = 0; n < total; n++) begin
       // held input for this cycle's sampling instant
       x_fs = dc_fs + tone_fs * $sin(2.0 * PI * tone_bin * (n - first) / record_length);
       if (n >= burst_start && n < burst_start + burst_cycles) x_fs = burst_fs;
@@ -99,12 +120,14 @@ module ludem_tb #(
       vdda = vdda_v + ripple_v * $sin(2.0 * PI * ripple_hz * PERIOD_S * n);
       // forced bits replace the decision of the phi2 that has just ended
       if (n <= start_cycle) dut.decision = forced[n];
+      if (replay_cycles > 0) dut.decision = replay_raw[n];
       #LEAD;
 
       phi1 = 1'b1;
       phi1e = 1'b1;
       #1000;
       if (n == start_cycle) dut.load_state(start_i1_v, start_q_v);
+      if (replay_cycles > 0 && n > 0) dut.load_state(replay_i1_v[n - 1], replay_q_v[n - 1]);
       registered = code;
 
       #(PHI1E_FALL - 1000) phi1e = 1'b0;
@@ -114,7 +137,10 @@ module ludem_tb #(
       phi2e = 1'b1;
       #(PHI2E_FALL - PHI2_RISE) phi2e = 1'b0;
       #(PHI2_FALL - PHI2E_FALL) phi2 = 1'b0;
-      if (n >= first) $fdisplay(record, "%0d %0d %.9e %.9e", n, registered, i1_v, q_v);
+      if (replay_cycles > 0 && n >= first)
+        $fdisplay(record, "%0d %0d %.9e %.9e %0d", n, registered, i1_v, q_v, $countones(dut.decision));
+      else if (n >= first)
+        $fdisplay(record, "%0d %0d %.9e %.9e", n, registered, i1_v, q_v);
       #(PERIOD - PHI2_FALL - LEAD);
     end
 

@@ -18,6 +18,7 @@ SOURCES = [HERE / "ludem_tb.sv", HERE / "ludem.sv", ROOT / "rtl" / "dwa.sv"]
 PARAMETER_FILE = "model_parameters.svh"
 RECORD_FILE = "record.txt"
 RAW_FILE = "start.hex"
+REPLAY_FILE = "replay.txt"
 COMPILE_TIMEOUT_S = 300
 RUN_TIMEOUT_S = 1200
 
@@ -28,16 +29,6 @@ TONE_BIN = 61
 RECORD = 2**15
 TONE_FS = 10 ** (-3 / 20)
 CELSIUS_TO_KELVIN = 273.15
-
-# OTA1 in-band noise referred to the input (uVrms, 244 Hz to 125 kHz), from .noise,
-# so an estimate. The standalone transistor runs are at tt.
-OTA1_NOISE_UV = {
-    "tt": {"thermal": 18.1, "flicker": 13.4},
-    "ss_hot": {"thermal": 20.6, "flicker": 13.2},
-    "ss_cold": {"thermal": 15.7, "flicker": 13.2},
-    "ff_cold": {"thermal": 16.4, "flicker": 12.8},
-}
-OTA1_NOISE_UV["standalone"] = OTA1_NOISE_UV["tt"]
 
 STIMULUS = {
     "warmup_cycles": 256,
@@ -55,13 +46,25 @@ STIMULUS = {
     "seed": 1,
     "rotate": True,
     "start": None,
+    "replay": None,
+}
+
+# second integrator coefficients of the clocked block run, as named in the model
+INTEGRATOR2 = {
+    "sample_v_per_v": "sample_gain",
+    "feedforward_v_per_v": "feedforward_gain",
+    "leak_per_cycle": "leak",
+    "offset_v": "offset_v",
+    "unsettled_share": "unsettled_share",
 }
 
 MODEL_PARAMETERS = (
     ["vrefp_v", "vrefn_v", "vcm_v", "vdda_nominal_v", "temperature_k"]
     + [f"unit_{side}{i}_f" for side in "pn" for i in range(UNITS)]
-    + [f"{name}_{side}_f" for name in ("integrator1", "sample2", "feedforward", "integrator2") for side in "pn"]
-    + [f"ota{k}_{name}" for k in (1, 2) for name in ("gain", "tau_s", "slew_v_per_s", "swing_v", "limit_v")]
+    + [f"{name}_{side}_f" for name in ("integrator1", "sample2") for side in "pn"]
+    + [f"integrator2_{name}" for name in INTEGRATOR2]
+    + [f"ota1_{name}" for name in ("gain", "tau_s", "slew_v_per_s", "swing_v", "limit_v")]
+    + ["ota2_limit_v"]
     + [f"threshold{j}_v" for j in range(UNITS)]
     + [f"threshold_cm_gain{j}_v_per_v" for j in range(UNITS)]
     + ["q_cm_v", "vdda_coupling_v_per_v", "ota1_thermal_inband_v", "ota1_flicker_inband_v"]
@@ -89,7 +92,8 @@ def ideal_blocks(mismatch_sigma=0.0, seed=1):
         "sample2_f": {"p": 125e-15, "n": 125e-15},
         "feedforward_f": {"p": 250e-15, "n": 250e-15},
         "integrator2_f": {"p": 125e-15, "n": 125e-15},
-        "ota1": dict(amplifier),
+        "integrator2": {"sample_gain": 1.0, "feedforward_gain": 2.0, "leak": 0.0, "offset_v": 0.0, "unsettled_share": 0.0},
+        "ota1": dict(amplifier, thermal_inband_v=0.0, flicker_inband_v=0.0),
         "ota2": dict(amplifier, output_cm_v=VCM_V),
         "thresholds_v": ideal_thresholds(),
         "threshold_cm_gain": [0.0] * UNITS,
@@ -119,15 +123,10 @@ def _list(blocks, key, length):
     return values
 
 
-def parameters(blocks, noise_uv=None):
-    """Model parameters from a blocks.json dict and the corner's OTA1 noise row."""
+def parameters(blocks):
+    """Model parameters from a blocks.json dict."""
     if not isinstance(blocks, dict):
         raise ValueError("blocks: not a dict")
-    corner = blocks.get("corner")
-    if noise_uv is None:
-        if corner not in OTA1_NOISE_UV:
-            raise ValueError(f"blocks: no OTA1 noise estimate for corner {corner!r}")
-        noise_uv = OTA1_NOISE_UV[corner]
     result = {
         "vrefp_v": 1.3,
         "vrefn_v": 0.5,
@@ -140,18 +139,25 @@ def parameters(blocks, noise_uv=None):
     for side in "pn":
         for i, value in enumerate(_list(units, side, UNITS)):
             result[f"unit_{side}{i}_f"] = _number(value, f"units_f.{side}[{i}]", 0)
-    for name in ("integrator1", "sample2", "feedforward", "integrator2"):
+    for name in ("integrator1", "sample2"):
         pair = _sides(blocks, f"{name}_f")
         for side in "pn":
             result[f"{name}_{side}_f"] = _number(pair[side], f"{name}_f.{side}", 0)
 
+    second = blocks.get("integrator2")
+    if not isinstance(second, dict) or set(second) - {"misfit_v"} != set(INTEGRATOR2.values()):
+        raise ValueError(f"blocks: integrator2 needs exactly {', '.join(INTEGRATOR2.values())}")
+    for name, key in INTEGRATOR2.items():
+        result[f"integrator2_{name}"] = _number(second[key], f"integrator2.{key}")
+
     for k in (1, 2):
-        amplifier = blocks.get(f"ota{k}")
-        if not isinstance(amplifier, dict):
+        if not isinstance(blocks.get(f"ota{k}"), dict):
             raise ValueError(f"blocks: ota{k} is missing")
-        result[f"ota{k}_gain"] = _number(amplifier.get("gain"), f"ota{k}.gain", 1)
-        for name in ("tau_s", "slew_v_per_s", "swing_v", "limit_v"):
-            result[f"ota{k}_{name}"] = _number(amplifier.get(name), f"ota{k}.{name}", 0)
+    first = blocks["ota1"]
+    result["ota1_gain"] = _number(first.get("gain"), "ota1.gain", 1)
+    for name in ("tau_s", "slew_v_per_s", "swing_v", "limit_v"):
+        result[f"ota1_{name}"] = _number(first.get(name), f"ota1.{name}", 0)
+    result["ota2_limit_v"] = _number(blocks["ota2"].get("limit_v"), "ota2.limit_v", 0)
     q_cm = _number(blocks["ota2"].get("output_cm_v"), "ota2.output_cm_v", 0)
     result["q_cm_v"] = q_cm
 
@@ -167,8 +173,10 @@ def parameters(blocks, noise_uv=None):
     if coupling < 0:
         raise ValueError("blocks: vdda_coupling is a magnitude and cannot be negative")
     result["vdda_coupling_v_per_v"] = coupling
-    result["ota1_thermal_inband_v"] = 1e-6 * _number(noise_uv["thermal"], "thermal noise")
-    result["ota1_flicker_inband_v"] = 1e-6 * _number(noise_uv["flicker"], "flicker noise")
+    for name in ("thermal_inband_v", "flicker_inband_v"):
+        result[f"ota1_{name}"] = _number(first.get(name), f"ota1.{name}")
+        if result[f"ota1_{name}"] < 0:
+            raise ValueError(f"blocks: ota1.{name} is an rms figure and cannot be negative")
     return result
 
 
@@ -185,6 +193,8 @@ def stimulus(**changes):
     noise, seed: kT/C and OTA1 noise on or off, and the seed of its generator.
     rotate: DWA pointer rotation on (True) or frozen at unit 0.
     start: None, or {"raw": [...], "i1_v": I1, "q_v": Q} as the module describes.
+    replay: None, or {"raw": [...], "i1_v": [...], "q_v": [...]} of a transistor run,
+    one value a cycle from cycle 0, as replay() describes.
     """
     unknown = set(changes) - set(STIMULUS)
     if unknown:
@@ -234,33 +244,58 @@ def _defines(stim, vdda_v):
     values["vdda_v"] = repr(float(vdda_v))
     values["record_file"] = f'"{RECORD_FILE}"'
     values["raw_file"] = f'"{RAW_FILE}"'
+    values["replay_file"] = f'"{REPLAY_FILE}"'
     first = stim["warmup_cycles"]
 
     start = stim["start"]
     raw = None
+    replay = stim["replay"]
+    if replay is not None:
+        if start is not None:
+            raise ValueError("stimulus start and replay exclude each other")
+        if stim["tone_fs"] != 0 or stim["burst_cycles"] != 0 or stim["ripple_v"] != 0:
+            raise ValueError("a replay holds its DC input")
+        if not isinstance(replay, dict) or set(replay) != {"raw", "i1_v", "q_v"}:
+            raise ValueError("stimulus replay needs exactly raw, i1_v and q_v")
+        words = _words(replay["raw"], "replay")
+        if len(words) < 2:
+            raise ValueError("a replay needs at least two cycles")
+        states = [np.asarray(replay[name], dtype=float) for name in ("i1_v", "q_v")]
+        if any(state.shape != (len(words),) or not np.all(np.isfinite(state)) for state in states):
+            raise ValueError("stimulus replay needs one finite I1 and Q for each raw word")
+        values["replay_cycles"] = str(len(words))
+        lines = [f"{word:02x} {float(i1)!r} {float(q)!r}\n" for word, i1, q in zip(words, *states)]
+        return values, "".join(lines), 1, len(words) - 1
     if start is not None:
         if not isinstance(start, dict) or set(start) != {"raw", "i1_v", "q_v"}:
             raise ValueError("stimulus start needs exactly raw, i1_v and q_v")
-        words = list(start["raw"])
-        whole = [isinstance(word, (int, np.integer)) and not isinstance(word, bool) for word in words]
-        if not words or not all(whole) or any(not 0 <= word < 2**UNITS for word in words):
-            raise ValueError("stimulus start raw needs 7-bit words")
-        raw = [int(word) for word in words]
+        raw = _words(start["raw"], "start")
         for name in ("i1_v", "q_v"):
             if not math.isfinite(float(start[name])):
                 raise ValueError(f"stimulus start {name} is not a number")
             values[f"start_{name}"] = repr(float(start[name]))
         values["start_cycle"] = str(len(raw) - 1)
         first = len(raw) - 1
+    if raw is not None:
+        raw = "".join(f"{word:02x}\n" for word in raw)
     return values, raw, first, stim["cycles"]
 
 
-def read_record(path, first, cycles):
+def _words(words, name):
+    words = list(words)
+    whole = [isinstance(word, (int, np.integer)) and not isinstance(word, bool) for word in words]
+    if not words or not all(whole) or any(not 0 <= word < 2**UNITS for word in words):
+        raise ValueError(f"stimulus {name} raw needs 7-bit words")
+    return [int(word) for word in words]
+
+
+def read_record(path, first, cycles, decided=False):
     path = Path(path)
     if not path.exists():
         raise ModelError(f"{path} is missing")
     lines = path.read_text().splitlines()
-    if not lines or lines[0].split() != ["cycle", "code", "i1_v", "q_v"]:
+    header = ["cycle", "code", "i1_v", "q_v"] + (["decided"] if decided else [])
+    if not lines or lines[0].split() != header:
         raise ModelError(f"{path}: no header")
     rows = [line.split() for line in lines[1:] if line.strip()]
     if len(rows) != cycles:
@@ -269,14 +304,15 @@ def read_record(path, first, cycles):
         table = np.array(rows, dtype=float)
     except ValueError as error:
         raise ModelError(f"{path}: unknown or garbled value ({error})") from None
-    if table.ndim != 2 or table.shape[1] != 4 or not np.all(np.isfinite(table)):
+    if table.ndim != 2 or table.shape[1] != len(header) or not np.all(np.isfinite(table)):
         raise ModelError(f"{path}: garbled rows")
     if not np.array_equal(table[:, 0], np.arange(first, first + cycles)):
         raise ModelError(f"{path}: cycles are not {first} to {first + cycles - 1} in order")
-    code = table[:, 1]
-    if np.any(code != np.round(code)) or code.min() < 0 or code.max() > UNITS:
+    counts = table[:, [1, 4]] if decided else table[:, [1]]
+    if np.any(counts != np.round(counts)) or counts.min() < 0 or counts.max() > UNITS:
         raise ModelError(f"{path}: codes outside 0 to {UNITS}")
-    return code.astype(int), table[:, 2], table[:, 3]
+    result = (table[:, 1].astype(int), table[:, 2], table[:, 3])
+    return (*result, table[:, 4].astype(int)) if decided else result
 
 
 def _execute(command, folder, log, timeout_s):
@@ -324,12 +360,13 @@ def run(parameters, stimulus, folder, sources=()):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     text = _parameter_file(parameters)
-    defines, raw, first, cycles = _defines(stimulus, parameters["vdda_nominal_v"])
+    defines, table, first, cycles = _defines(stimulus, parameters["vdda_nominal_v"])
+    replaying = stimulus.get("replay") is not None
     (folder / PARAMETER_FILE).write_text(text)
-    for name in (RECORD_FILE, RAW_FILE, "model.vvp"):
+    for name in (RECORD_FILE, RAW_FILE, REPLAY_FILE, "model.vvp"):
         (folder / name).unlink(missing_ok=True)
-    if raw is not None:
-        (folder / RAW_FILE).write_text("".join(f"{word:02x}\n" for word in raw))
+    if table is not None:
+        (folder / (REPLAY_FILE if replaying else RAW_FILE)).write_text(table)
 
     command = ["iverilog", "-g2012", "-grelative-include", "-Wall", "-I", str(folder), "-o", str(folder / "model.vvp")]
     command += [f"-Pludem_tb.{name}={value}" for name, value in defines.items()]
@@ -344,7 +381,21 @@ def run(parameters, stimulus, folder, sources=()):
 
     if status != 0 or re.search(r"(?im)^(fatal|error)|\bfatal:", output):
         raise ModelError(f"the model failed in {folder}:\n{output}")
-    return read_record(folder / RECORD_FILE, first, cycles)
+    return read_record(folder / RECORD_FILE, first, cycles, decided=replaying)
+
+
+def replay(parameters, dc_fs, raw, i1_v, q_v, folder):
+    """One-cycle replays of a transistor run at a DC input, all in one model run.
+
+    raw, i1_v and q_v hold the transistor run's cycles 0 to N: the raw bits registered
+    at the phi1 edge that starts each cycle, and I1 and Q at the end of its phi2. Every
+    cycle's raw bits are forced, so the DWA pointer takes the transistor run's path,
+    and from cycle 1 on each cycle starts from I1 and Q of the cycle before. Row n of
+    the result (cycles 1 to N) holds the model's I1 and Q at the end of phi2 of cycle
+    n and the count of its comparator decisions, the code of cycle n + 1.
+    """
+    stim = stimulus(dc_fs=dc_fs, replay={"raw": raw, "i1_v": i1_v, "q_v": q_v})
+    return run(parameters, stim, folder)
 
 
 def cpu_seconds(folder):

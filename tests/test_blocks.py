@@ -245,7 +245,10 @@ def complete():
         "sample2_f": {"p": 1.24e-13, "n": 1.239e-13},
         "feedforward_f": {"p": 2.48e-13, "n": 2.477e-13},
         "integrator2_f": {"p": 1.24e-13, "n": 1.238e-13},
-        "ota1": {"gain": 567.1, "tau_s": 3.52e-9, "slew_v_per_s": 8.16e7, "swing_v": 0.575, "limit_v": 0.71},
+        "integrator2": {"sample_gain": 0.951, "feedforward_gain": 1.901, "leak": 0.0102, "offset_v": 1.6e-6,
+                        "unsettled_share": 0.0196, "misfit_v": 2.5e-5},
+        "ota1": {"gain": 567.1, "tau_s": 3.52e-9, "slew_v_per_s": 8.16e7, "swing_v": 0.575, "limit_v": 0.71,
+                 "thermal_inband_v": 17.7e-6, "flicker_inband_v": 13.4e-6},
         "ota2": {"gain": 103.5, "tau_s": 9.33e-9, "slew_v_per_s": 7.98e7, "swing_v": 0.667, "limit_v": 0.78, "output_cm_v": 0.8585},
         "thresholds_v": list(FIRST),
         "threshold_cm_gain": [1.21, 0.70, 0.32, 0.01, -0.32, -0.70, -1.21],
@@ -263,11 +266,15 @@ def test_blocks_file_carries_every_key(tmp_path):
     assert set(written) == {"corner", "temperature_c", "seed", *complete()}
 
 
-@pytest.mark.parametrize("damage", ["missing", "short", "nan", "negative"])
+@pytest.mark.parametrize("damage", ["missing", "short", "nan", "negative", "no_leak", "no_noise"])
 def test_incomplete_blocks_are_not_written(tmp_path, damage):
     values = complete()
     if damage == "missing":
         del values["ota2"]["output_cm_v"]
+    elif damage == "no_leak":
+        del values["integrator2"]["leak"]
+    elif damage == "no_noise":
+        values["ota1"]["flicker_inband_v"] = math.nan
     elif damage == "short":
         values["thresholds_v"] = values["thresholds_v"][:6]
     elif damage == "nan":
@@ -277,6 +284,110 @@ def test_incomplete_blocks_are_not_written(tmp_path, damage):
     with pytest.raises((KeyError, ValueError)):
         blocks.write_blocks(tmp_path / "blocks.json", values, {"corner": "tt", "temperature_c": 27.0, "seed": None})
     assert not (tmp_path / "blocks.json").exists()
+
+
+# second integrator
+
+def integrator_record(sample=1.035, feedforward=1.79, leak=0.012, offset=0.4e-3, unsettled=0.05, levels=None):
+    # the clocked run's sequence through a known charge balance
+    levels = np.concatenate([[0.0], blocks.EXCITATION_V]) if levels is None else np.asarray(levels)
+    settled = [0.0]
+    for n in range(1, levels.size):
+        settled.append((1 - leak) * settled[-1] + sample * levels[n - 1] + feedforward * (levels[n] - levels[n - 1]) + offset)
+    settled = np.array(settled)
+    read = settled - unsettled * np.diff(settled, prepend=0.0)
+    return levels, read, settled
+
+
+def test_second_integrator_of_known_coefficients():
+    found = blocks.integrator2_fit(*integrator_record())
+    assert found["sample_gain"] == pytest.approx(1.035, abs=1e-9)
+    assert found["feedforward_gain"] == pytest.approx(1.79, abs=1e-9)
+    assert found["leak"] == pytest.approx(0.012, abs=1e-9)
+    assert found["offset_v"] == pytest.approx(0.4e-3, abs=1e-12)
+    assert found["unsettled_share"] == pytest.approx(0.05, abs=1e-9)
+    assert found["misfit_v"] < 1e-12
+
+
+@pytest.mark.parametrize("name, changes", [("sample_gain", {"sample": 2.07}), ("feedforward_gain", {"feedforward": 3.58}),
+                                           ("unsettled_share", {"unsettled": 0.1})])
+def test_second_integrator_follows_a_doubled_coefficient(name, changes):
+    found = blocks.integrator2_fit(*integrator_record(**changes))
+    assert found[name] == pytest.approx(2 * blocks.integrator2_fit(*integrator_record())[name], rel=1e-9)
+
+
+def test_second_integrator_of_swapped_outputs_fails():
+    levels, read, settled = integrator_record()
+    with pytest.raises(ValueError, match="a2"):
+        blocks.integrator2_fit(levels, -read, -settled)
+
+
+def test_second_integrator_read_a_cycle_late_fails():
+    levels, read, settled = integrator_record()
+    with pytest.raises(ValueError):
+        blocks.integrator2_fit(levels[1:], read[:-1], settled[:-1])
+
+
+def test_settled_and_read_values_swapped_fail():
+    levels, read, settled = integrator_record()
+    with pytest.raises(ValueError, match="unsettled"):
+        blocks.integrator2_fit(levels, settled, read)
+
+
+@pytest.mark.parametrize("damage", ["short", "nan", "mismatched", "still"])
+def test_short_garbled_or_still_records_fail(damage):
+    levels, read, settled = integrator_record()
+    if damage == "short":
+        levels, read, settled = levels[:12], read[:12], settled[:12]
+    elif damage == "nan":
+        read = read.copy()
+        read[5] = np.nan
+    elif damage == "mismatched":
+        settled = settled[:-1]
+    else:
+        levels, read, settled = integrator_record(levels=np.zeros(21))
+    with pytest.raises(ValueError):
+        blocks.integrator2_fit(levels, read, settled)
+
+
+def test_excitation_follows_the_step_shape():
+    shape = (np.array([0.0, 1e-9, 2e-9]), np.array([0.0, -0.5, 1.0]))
+    text = blocks.excitation_sources([0.1, -0.1], shape, zero=1, period=10e-9)
+    line = text.split("\nvexciten")[0].replace("\n+ ", " ")
+    values = [float(value) for value in line.split("pwl(")[1].rstrip(")").split()]
+    points = list(zip(values[0::2], values[1::2]))
+    start = 10e-9 + blocks.EXCITATION_DELAY
+    assert points[0] == (0.0, 0.0)
+    assert points[1:4] == [pytest.approx((start, 0.0)), pytest.approx((start + 1e-9, -0.025)), pytest.approx((start + 2e-9, 0.05))]
+    assert points[-1] == pytest.approx((start + 12e-9, -0.05))
+
+
+def test_step_shape_of_a_first_order_step():
+    # the kick of half the step against it at 5 ns, then a 3 ns approach
+    time, wave = first_order_step(3e-9, kick=0.02)
+    offsets, shape = blocks.step_shape(time, wave, start=4e-9)
+    assert shape[0] == pytest.approx(0.0, abs=1e-9)
+    assert shape[-1] == pytest.approx(1.0, abs=1e-6)
+    assert np.interp(2e-9, offsets, shape) == pytest.approx(1 - 1.5 * math.exp(-1 / 3), abs=0.01)
+    assert np.interp(7e-9, offsets, shape) == pytest.approx(1 - 1.5 * math.exp(-2), abs=0.01)
+
+
+@pytest.mark.parametrize("tau, final", [(3e-9, 0.0), (30e-9, -0.04)])
+def test_step_shape_needs_a_settled_step(tau, final):
+    time, wave = first_order_step(tau, final=final, kick=0.0)
+    with pytest.raises(ValueError):
+        blocks.step_shape(time, wave)
+
+
+@pytest.mark.parametrize("level, error", [(0.9, 0.0), (0.856, -44.0), (0.9042, 4.2)])
+def test_common_mode_error_is_signed(level, error):
+    assert blocks.common_mode_error_mv(level) == pytest.approx(error, abs=1e-9)
+
+
+@pytest.mark.parametrize("level", [None, math.nan, "0.9"])
+def test_common_mode_error_needs_a_number(level):
+    with pytest.raises(ValueError):
+        blocks.common_mode_error_mv(level)
 
 
 # simulator failures
@@ -294,7 +405,7 @@ def test_missing_record_raises(tmp_path):
 
 def test_unknown_part_is_refused(tmp_path):
     with pytest.raises(ValueError, match="parts"):
-        blocks.run(tmp_path, [], ["capacitors", "noise"])
+        blocks.run(tmp_path, [], ["capacitors", "ripple"])
 
 
 def test_limit_below_swing_fails(tmp_path):

@@ -49,6 +49,8 @@ def test_parameters_follow_the_circuit_numbering():
     blocks["thresholds_v"] = [0.01 * j for j in range(7)]
     blocks["threshold_cm_gain"] = [0.5] * 7
     blocks["ota2"]["output_cm_v"] = 1.0
+    blocks["ota1"].update(thermal_inband_v=20.6e-6, flicker_inband_v=13.2e-6)
+    blocks["integrator2"].update(sample_gain=1.03, feedforward_gain=1.79, leak=0.01, unsettled_share=0.05)
     values = run.parameters(blocks)
     assert values["unit_p3_f"] == pytest.approx(203e-15)
     assert values["unit_n3_f"] == pytest.approx(213e-15)
@@ -60,6 +62,10 @@ def test_parameters_follow_the_circuit_numbering():
     assert values["threshold4_v"] == pytest.approx(0.04 - 0.05)
     assert values["ota1_thermal_inband_v"] == pytest.approx(20.6e-6)
     assert values["ota1_flicker_inband_v"] == pytest.approx(13.2e-6)
+    assert values["integrator2_sample_v_per_v"] == pytest.approx(1.03)
+    assert values["integrator2_feedforward_v_per_v"] == pytest.approx(1.79)
+    assert values["integrator2_leak_per_cycle"] == pytest.approx(0.01)
+    assert values["integrator2_unsettled_share"] == pytest.approx(0.05)
 
 
 def test_ideal_mismatch_follows_its_seed():
@@ -84,9 +90,12 @@ def broken(change):
         broken(lambda b: b.pop("ota1")),
         broken(lambda b: b["units_f"]["p"].pop()),
         broken(lambda b: b.update(vdda_coupling=-1e-3)),
-        broken(lambda b: b["ota2"].update(gain=float("nan"))),
-        broken(lambda b: b["integrator2_f"].pop("n")),
-        broken(lambda b: b.update(corner="tt_warm")),
+        broken(lambda b: b["ota2"].update(limit_v=float("nan"))),
+        broken(lambda b: b["integrator1_f"].pop("n")),
+        broken(lambda b: b["integrator2"].pop("leak")),
+        broken(lambda b: b["integrator2"].update(noise=1.0)),
+        broken(lambda b: b["ota1"].update(thermal_inband_v=-1e-6)),
+        broken(lambda b: b["ota1"].pop("flicker_inband_v")),
         broken(lambda b: b.update(thresholds_v="0.1")),
         None,
     ],
@@ -172,6 +181,31 @@ def test_limit_clips_i1(folder):
     assert i1[0] == pytest.approx(0.3, rel=1e-6)
 
 
+SECOND = {"sample_gain": 1.03, "feedforward_gain": 1.79, "leak": 0.02, "offset_v": 1e-3, "unsettled_share": 0.1}
+
+
+def test_second_integrator_carries_its_settled_state(folder):
+    blocks = dict(distinct_blocks(), integrator2=dict(SECOND))
+    stimulus = run.stimulus(cycles=3, dc_fs=0.3, rotate=False, start={"raw": [0x0F], "i1_v": 0.1, "q_v": 0.2})
+    _, i1, q = run.run(run.parameters(blocks), stimulus, folder)
+
+    # settled Q runs the charge balance, the comparators see it short by the unsettled share
+    settled, before = 0.2, 0.1
+    for n in range(3):
+        step = SECOND["sample_gain"] * before + SECOND["feedforward_gain"] * (i1[n] - before) + SECOND["offset_v"]
+        following = (1 - SECOND["leak"]) * settled + step
+        assert q[n] == pytest.approx(following - SECOND["unsettled_share"] * (following - settled), abs=1e-9)
+        settled, before = following, i1[n]
+
+
+def test_second_integrator_stops_at_its_limit(folder):
+    blocks = dict(distinct_blocks(), integrator2=dict(SECOND, sample_gain=3.0))
+    blocks["ota2"]["limit_v"] = 0.25
+    stimulus = run.stimulus(cycles=1, dc_fs=0.0, rotate=False, start={"raw": [0x0F], "i1_v": 0.2, "q_v": 0.0})
+    _, _, q = run.run(run.parameters(blocks), stimulus, folder)
+    assert q[0] == pytest.approx(0.25 * (1 - SECOND["unsettled_share"]), abs=1e-9)
+
+
 def test_thresholds_decide_the_next_code(folder):
     blocks = run.ideal_blocks()
     blocks["thresholds_v"] = [t + 0.02 for t in run.ideal_thresholds()]
@@ -188,6 +222,37 @@ def test_dc_mean_follows_the_input(folder, dc_fs):
     stimulus = run.stimulus(warmup_cycles=64, cycles=1024, dc_fs=dc_fs)
     code, _, _ = run.run(run.parameters(run.ideal_blocks()), stimulus, folder)
     assert np.mean((2 * code - 7) / 7) == pytest.approx(dc_fs, abs=0.002)
+
+
+def test_replay_runs_each_cycle_from_the_one_before(folder):
+    values = run.parameters(dict(run.ideal_blocks(0.01, seed=2), integrator2=dict(SECOND, unsettled_share=0.0)))
+    free = run.stimulus(warmup_cycles=0, cycles=40, dc_fs=0.3)
+    code, i1, q = run.run(values, free, folder / "free")
+    raw = [(1 << int(m)) - 1 for m in code]
+    registered, replay_i1, replay_q, decided = run.replay(values, 0.3, raw, i1, q, folder / "replay")
+    assert np.array_equal(registered, code[1:])
+    assert np.array_equal(decided[:-1], code[2:])
+    assert np.allclose(replay_i1, i1[1:], atol=1e-8)
+    assert np.allclose(replay_q, q[1:], atol=1e-8)
+
+    # a state of another cycle leaves every cycle off by its own error
+    _, late_i1, _, _ = run.replay(values, 0.3, raw, np.roll(i1, 1), q, folder / "late")
+    assert np.max(np.abs(late_i1 - i1[1:])) > 0.01
+
+
+@pytest.mark.parametrize(
+    "replay",
+    [
+        {"raw": [1], "i1_v": [0.0], "q_v": [0.0]},
+        {"raw": [1, 3], "i1_v": [0.0], "q_v": [0.0, 0.1]},
+        {"raw": [1, 300], "i1_v": [0.0, 0.1], "q_v": [0.0, 0.1]},
+        {"raw": [1, 3], "i1_v": [0.0, math.nan], "q_v": [0.0, 0.1]},
+        {"raw": [1, 3], "i1_v": [0.0, 0.1]},
+    ],
+)
+def test_short_or_garbled_replay_fails(folder, replay):
+    with pytest.raises(ValueError):
+        run.run(run.parameters(run.ideal_blocks()), run.stimulus(replay=replay), folder)
 
 
 def test_start_replays_a_run(folder):
@@ -220,10 +285,9 @@ FLICKER_SHARE = math.log(BAND / (FLICKER_FROM - 0.5)) / math.log(125e3 / 244.140
 
 
 def quiet_sample2(values):
-    # Cs2, Ci2 and Cff scaled together keep the loop and make Cs2's own kT/C negligible
-    for name in ("sample2", "feedforward", "integrator2"):
-        for side in "pn":
-            values[f"{name}_{side}_f"] *= 100
+    # the loop takes Cs2 from its coefficients, so a large Cs2 only silences its kT/C
+    for side in "pn":
+        values[f"sample2_{side}_f"] *= 100
     return values
 
 

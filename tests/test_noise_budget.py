@@ -56,3 +56,16 @@ def test_summary_without_the_block_fails(tmp_path):
 def test_missing_summary_fails(tmp_path):
     with pytest.raises(OSError):
         noise_budget.read_totals(tmp_path / "absent.txt")
+
+
+def test_ota1_power_in_band():
+    wide = {"": 1e-4, DEVICE: 64e-6, DEVICE + ".1overf": 8e-6}
+    band = {"": 1e-4, DEVICE: 20e-6, DEVICE + ".1overf": 12e-6}
+    thermal, flicker = noise_budget.ota1_power(wide, band)
+    assert thermal == pytest.approx(((64e-6) ** 2 - (8e-6) ** 2) / 32)
+    assert flicker == pytest.approx((12e-6) ** 2)
+
+
+def test_ota1_power_ignores_the_bench_paths():
+    bench = {"": 1e-4, DEVICE: 64e-6, ".r.rdcp": 1e-3, ".r.xfilterp.r1": 1e-3}
+    assert noise_budget.ota1_power(bench, bench)[0] == pytest.approx((64e-6) ** 2 / 32)
