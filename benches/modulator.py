@@ -25,6 +25,9 @@ KIT_LIBRARY = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 INTEGRATOR = ("v(xdut.i1p)", "v(xdut.i1n)")
 STATES = (*INTEGRATOR, "v(xdut.qp)", "v(xdut.qn)")
 C1_RANGE = (0.4, 0.65)
+# past the code of the last cycle and Q's settled state at the end of its phi1
+STOP_AFTER = 65e-9
+CASE_FILE = "transistor_cycles.txt"
 
 
 def top_level(folder):
@@ -42,7 +45,7 @@ def deck(folder, models, cycles, vin_dc, vin_amplitude, vin_hz, probes=()):
     lines = ["modulator run", *models]
     lines += [f".param vin_dc={vin_dc} vin_amplitude={vin_amplitude} vin_hz={vin_hz}"]
     lines += [top_level(folder), (ROOT / "benches" / "modulator_rig.spice").read_text()]
-    stop = cycles * record.PERIOD + 60e-9
+    stop = cycles * record.PERIOD + STOP_AFTER
     saved = " ".join(["v(code0) v(code1) v(code2) v(vinp) v(vinn)", *probes])
     lines += [
         ".control",
@@ -50,7 +53,7 @@ def deck(folder, models, cycles, vin_dc, vin_amplitude, vin_hz, probes=()):
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {saved}",
-        f"tran {TIME_STEP} {stop:.4g}",
+        f"tran {TIME_STEP} {stop:.7g}",
         f"wrdata codes.txt {saved}",
         ".endc",
         ".end",
@@ -74,6 +77,10 @@ def simulate(path):
 
 
 def mean_code_error(table, vin_dc, vddd, settle, count):
+    if settle < 0 or count < 1:
+        raise ValueError("the window needs at least one cycle")
+    if not -1 <= vin_dc <= 1:
+        raise ValueError(f"the input of {vin_dc} FS lies outside full scale")
     codes = record.codes_at(table, np.arange(settle, settle + count), vddd)
     mean = float(np.mean((2.0 * codes - 7) / 7))
     return mean, 100.0 * abs(mean - vin_dc)
@@ -137,24 +144,96 @@ def offset_bench():
 
 def model_start(table, vddd, start):
     # The count registered at each phi1 edge replays the pointer, and I1 and Q are
-    # taken at the end of phi2 in the cycle before the start.
+    # taken from the cycle before the start, Q as it has settled by the end of phi1.
     counts = record.codes_at(table, np.arange(start + 1), vddd)
     raw = [(1 << int(count)) - 1 for count in counts]
     i1 = float(record.integrator_at(table, [start - 1])[0])
-    q = float(record.quantizer_at(table, [start - 1])[0])
+    q = float(record.settled_quantizer_at(table, [start - 1])[0])
     return {"raw": raw, "i1_v": i1, "q_v": q}
 
 
-def model_gap(table, vddd, vin_dc, folder, models):
-    # only the parts that set the mean code, with settling, noise and supply ideal
-    measured, _ = blocks.run(folder, models, blocks.MEAN_CODE_PARTS)
+def mean_code_values(measured):
+    # only the parts that set the mean code, with OTA1's settling, noise and supply ideal
     ideal = run.ideal_blocks()
-    values = run.parameters({**ideal, **measured, "ota1": {**ideal["ota1"], **measured["ota1"]},
-                             "ota2": {**ideal["ota2"], **measured["ota2"]}, **blocks.environment()})
+    chosen = {key: measured[key] for key in ("units_f", "integrator1_f", "sample2_f", "integrator2", "thresholds_v",
+                                             "threshold_cm_gain")}
+    first = {**ideal["ota1"], "gain": measured["ota1"]["gain"]}
+    second = {**ideal["ota2"], "output_cm_v": measured["ota2"]["output_cm_v"]}
+    return run.parameters({**ideal, **chosen, "ota1": first, "ota2": second, **blocks.environment()})
+
+
+def model_gap(table, vddd, vin_dc, values, folder):
     stimulus = run.stimulus(dc_fs=vin_dc, cycles=CYCLES - SETTLE, start=model_start(table, vddd, SETTLE))
-    code, _, _ = run.run(values, stimulus, folder / "model")
+    code, _, _ = run.run(values, stimulus, folder)
     transistors = record.codes_at(table, np.arange(SETTLE, CYCLES), vddd)
     return 100.0 * abs(tone.weighted_mean_fs(code) - tone.weighted_mean_fs(transistors)), code
+
+
+def transistor_cycles(table, vddd, last):
+    """Codes, I1, Q as decided and Q settled of cycles 0 to last, and the code of last + 1."""
+    cycles = np.arange(last + 1)
+    return {
+        "code": record.codes_at(table, np.arange(last + 2), vddd),
+        "i1_v": record.integrator_at(table, cycles),
+        "q_v": record.quantizer_at(table, cycles),
+        "q_settled_v": record.settled_quantizer_at(table, cycles),
+    }
+
+
+def write_cycles(path, cycles):
+    rows = ["cycle code i1_v q_v q_settled_v"]
+    for n in range(len(cycles["i1_v"])):
+        rows.append(f"{n} {cycles['code'][n]} {cycles['i1_v'][n]:.9e} {cycles['q_v'][n]:.9e} {cycles['q_settled_v'][n]:.9e}")
+    rows.append(f"{len(cycles['i1_v'])} {cycles['code'][-1]}")
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
+def read_cycles(path):
+    lines = [line for line in Path(path).read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if not lines or lines[0].split() != ["cycle", "code", "i1_v", "q_v", "q_settled_v"]:
+        raise ValueError(f"{path}: no header")
+    rows = [line.split() for line in lines[1:]]
+    if len(rows) < 3 or any(len(row) != 5 for row in rows[:-1]) or len(rows[-1]) != 2:
+        raise ValueError(f"{path}: garbled rows")
+    try:
+        table = np.array([[float(value) for value in row] for row in rows[:-1]])
+        last = [float(value) for value in rows[-1]]
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+    if not np.all(np.isfinite(table)) or not np.array_equal(table[:, 0], np.arange(len(rows) - 1)) or last[0] != len(rows) - 1:
+        raise ValueError(f"{path}: cycles out of order or not numbers")
+    codes = np.append(table[:, 1], last[1])
+    if np.any(codes != np.round(codes)) or codes.min() < 0 or codes.max() > 7:
+        raise ValueError(f"{path}: codes outside 0 to 7")
+    return {"code": codes.astype(int), "i1_v": table[:, 2], "q_v": table[:, 3], "q_settled_v": table[:, 4]}
+
+
+def replay(cycles, vin_dc, values, folder, first=SETTLE):
+    """One-cycle replays of cycles first to the last, each from the transistors' cycle before."""
+    last = len(cycles["i1_v"]) - 1
+    if not 1 <= first <= last or len(cycles["code"]) != last + 2:
+        raise ValueError(f"a replay from cycle {first} needs the cycles before it and the code after the last")
+    raw = [(1 << int(count)) - 1 for count in cycles["code"][: last + 1]]
+    _, i1, q, decided = run.replay(values, vin_dc, raw, cycles["i1_v"], cycles["q_settled_v"], folder)
+
+    # model row n - 1 holds cycle n
+    window = np.arange(first, last + 1)
+    return replay_errors(decided[window - 1], i1[window - 1], q[window - 1],
+                         cycles["code"][window + 1], cycles["i1_v"][window], cycles["q_v"][window])
+
+
+def replay_errors(model_codes, model_i1, model_q, codes, i1, q):
+    arrays = [np.asarray(values, dtype=float) for values in (model_codes, model_i1, model_q, codes, i1, q)]
+    if arrays[0].size == 0 or any(values.shape != arrays[0].shape for values in arrays):
+        raise ValueError("the replay and the transistor run differ in length")
+    if not all(np.all(np.isfinite(values)) for values in arrays):
+        raise ValueError("the replay holds values that are not numbers")
+    model_codes, model_i1, model_q, codes, i1, q = arrays
+    return {
+        "code_matches": int(np.sum(model_codes == codes)),
+        "i1_rms_v": float(np.sqrt(np.mean((model_i1 - i1) ** 2))),
+        "q_rms_v": float(np.sqrt(np.mean((model_q - q) ** 2))),
+    }
 
 
 def signoff_bench():
@@ -167,11 +246,24 @@ def signoff_bench():
     print(f"error_pct_fs = {error:.4f}")
 
     try:
-        gap, code = model_gap(table, vddd, vin_dc, folder, models)
+        cycles = transistor_cycles(table, vddd, CYCLES - 1)
+        write_cycles(folder / CASE_FILE, cycles)
+        measured, cpu = blocks.run(folder, models)
+        blocks.write_blocks(folder / "blocks.json", measured, blocks.environment())
+        gap, code = model_gap(table, vddd, vin_dc, mean_code_values(measured), folder / "model")
+        cpu["model_gap"] = run.cpu_seconds(folder / "model")
+        values = run.parameters({**measured, **blocks.environment()})
+        replayed = replay(cycles, vin_dc, values, folder / "replay")
+        cpu["model_replay"] = run.cpu_seconds(folder / "replay")
     except (RuntimeError, ValueError, run.ModelError) as error:
         raise SystemExit(f"model run failed in {folder}: {error}")
     print(f"model_mean_code_fs = {float(np.mean(tone.codes_to_fs(code))):.5f}")
     print(f"model_gap_pct_fs = {gap:.4f}")
+    print(f"replay_code_matches = {replayed['code_matches']}")
+    print(f"replay_i1_rms_mv = {1e3 * replayed['i1_rms_v']:.3f}")
+    print(f"replay_q_rms_mv = {1e3 * replayed['q_rms_v']:.3f}")
+    for name, spent in cpu.items():
+        print(f"cpu_{name}_s = {spent:.2f}")
 
 
 def standalone(args):

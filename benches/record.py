@@ -6,6 +6,7 @@ PERIOD = 125e-9
 CODE_OFFSET = 50e-9
 INPUT_OFFSET = 54e-9
 INTEGRATOR_OFFSET = 116e-9
+SETTLED_OFFSET = 61.5e-9
 FULL_SCALE = 0.8
 
 
@@ -23,9 +24,17 @@ def sample(table, name, times):
     if name not in table:
         raise ValueError(f"the record has no {name}")
     time = table[next(iter(table))]
-    if times[-1] > time[-1]:
+    times = np.asarray(times, dtype=float)
+    if times.size == 0:
+        raise ValueError("no sample times")
+    if times.max() > time[-1]:
         raise ValueError("the record ends before the last sample")
-    return np.interp(times, time, table[name])
+    if times.min() < time[0]:
+        raise ValueError("the record starts after the first sample")
+    values = np.interp(times, time, table[name])
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{name} holds values that are not numbers")
+    return values
 
 
 def codes_at(table, cycles, vddd):
@@ -51,3 +60,9 @@ def integrator_at(table, cycles):
 
 def quantizer_at(table, cycles):
     return end_of_phi2(table, cycles, "v(xdut.qp)", "v(xdut.qn)")
+
+
+def settled_quantizer_at(table, cycles):
+    # Q goes on settling through phi1, so its state is read just before the next phi2
+    times = (np.asarray(cycles) + 1) * PERIOD + SETTLED_OFFSET
+    return sample(table, "v(xdut.qp)", times) - sample(table, "v(xdut.qn)", times)

@@ -351,8 +351,10 @@ def run(parameters, stimulus, folder, sources=()):
     A start replays a transistor run. With N = len(raw) - 1, the raw bits registered
     at the phi1 edges that start cycles 0 to N are forced to raw[0] to raw[N] (7-bit
     words, bit j from comparator j), so that the DWA pointer takes the same path.
-    The state at the start of cycle N is I1 and Q as at the end of phi2 of cycle
-    N - 1, loaded after the phi1 edge of cycle N. From the end of phi2 of cycle N the
+    The state at the start of cycle N is I1 as at the end of phi2 of cycle N - 1 and
+    Q as it has settled by the end of the phi1 after it, loaded after the phi1 edge of
+    cycle N. A record's Q is the value that the comparators see, which falls short of
+    the settled Q by the unsettled share of its step. From the end of phi2 of cycle N the
     loop runs free, and codes from cycle N on are recorded (warmup_cycles is then
     ignored). The logic is out of reset from the edge of cycle 0 on, so a transistor
     run whose cycle-0 code comes from reset replays with raw[0] = 0.
