@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import modulator  # noqa: E402
 import run  # noqa: E402
 
-CASE = Path(__file__).resolve().parent / "cases" / "replay_ss_hot"
+CASES = Path(__file__).resolve().parent / "cases"
 
 # limits of the model_replay row
 CODE_MATCHES_MIN = 48
@@ -38,21 +38,36 @@ PERTURBATIONS = {
 }
 
 
-@pytest.fixture(scope="module")
-def case():
-    document = json.loads((CASE / "blocks.json").read_text())
-    return modulator.read_cycles(CASE / "transistor_cycles.txt"), document["vdc"], run.parameters(document)
+# At 0 FS the loop toggles between codes 3 and 4 on the middle threshold, which
+# sits near 0 V, so doubling every threshold changes no decision there.
+MISSES = {
+    ("replay_tt_zero", "thresholds_doubled"): "at 0 FS only the middle threshold decides, and it lies near 0 V",
+}
 
 
-def test_model_as_built_meets_the_replay_limits(case, tmp_path):
-    cycles, vdc, values = case
+def load(name):
+    document = json.loads((CASES / name / "blocks.json").read_text())
+    return modulator.read_cycles(CASES / name / "transistor_cycles.txt"), document["vdc"], run.parameters(document)
+
+
+@pytest.mark.parametrize("case", ["replay_ss_hot", "replay_tt_zero"])
+def test_model_as_built_meets_the_replay_limits(tmp_path, case):
+    cycles, vdc, values = load(case)
     found = modulator.replay(cycles, vdc, values, tmp_path)
     assert within_limits(found), found
 
 
-@pytest.mark.parametrize("name", PERTURBATIONS)
-def test_wrong_model_fails_the_replay_limits(case, tmp_path, name):
-    cycles, vdc, values = case
+@pytest.mark.parametrize(
+    "case, name",
+    [
+        pytest.param(case, name, marks=pytest.mark.xfail(strict=True, reason=MISSES[case, name]))
+        if (case, name) in MISSES else (case, name)
+        for case in ("replay_ss_hot", "replay_tt_zero")
+        for name in PERTURBATIONS
+    ],
+)
+def test_wrong_model_fails_the_replay_limits(tmp_path, case, name):
+    cycles, vdc, values = load(case)
     changed = dict(values)
     PERTURBATIONS[name](changed)
     found = modulator.replay(cycles, vdc, changed, tmp_path)

@@ -14,7 +14,7 @@ def main():
     parser.add_argument("--case", default=str(Path(__file__).resolve().parent / "replay_ss_hot"))
     args = parser.parse_args()
 
-    out = ROOT / "build" / "replay_case"
+    out = ROOT / "build" / f"replay_case_{args.corner}_{args.vdc}"
     command = ["signoff", "sim", "signoff/ludem.toml", "modulator_dc", "--corner", args.corner,
                "--at", f"vdc={args.vdc}", "--out", str(out.relative_to(ROOT))]
     done = subprocess.run(command, cwd=ROOT)
