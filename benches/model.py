@@ -33,10 +33,15 @@ def main():
     # the tone with every noise source, then the ripple alone against the quantization floor
     levels, cpu["model_tone"] = tone_run(values, folder / "tone", seed, noise=True)
     rippled, cpu["model_ripple"] = tone_run(values, folder / "ripple", seed, ripple_v=RIPPLE_V, ripple_hz=RIPPLE_HZ)
+    floor, cpu["model_floor"] = tone_run(values, folder / "floor", seed)
+    spur, resolved = spectrum.spur_above_floor_dbfs(rippled, floor, RIPPLE_HZ)
 
     print(f"sndr_db = {spectrum.sndr_db(levels, run.TONE_BIN):.2f}")
     print(f"sfdr_dbc = {spectrum.sfdr_dbc(levels, run.TONE_BIN):.2f}")
-    print(f"ripple_spur_dbfs = {spectrum.power_dbfs(rippled, RIPPLE_HZ):.2f}")
+    print(f"ripple_spur_dbfs = {spur:.2f}")
+    print(f"ripple_floor_dbfs = {spectrum.power_dbfs(floor, RIPPLE_HZ):.2f}")
+    print(f"ripple_record_dbfs = {spectrum.power_dbfs(rippled, RIPPLE_HZ):.2f}")
+    print(f"ripple_above_floor = {int(resolved)}")
 
     units = np.array(measured["units_f"]["p"] + measured["units_f"]["n"])
     print(f"c1 = {sum(measured['units_f']['p']) / measured['integrator1_f']['p']:.4f}")
@@ -48,7 +53,17 @@ def main():
         print(f"ota{k}_tau_ns = {1e9 * amplifier['tau_s']:.3f}")
         print(f"ota{k}_slew_v_per_us = {1e-6 * amplifier['slew_v_per_s']:.2f}")
         print(f"ota{k}_swing_v = {amplifier['swing_v']:.3f}")
+    second = measured["integrator2"]
+    print(f"a1 = {second['feedforward_gain']:.4f}")
+    print(f"a2 = {second['sample_gain']:.4f}")
+    print(f"q_leak_pct = {100 * second['leak']:.3f}")
+    print(f"q_offset_mv = {1e3 * second['offset_v']:.3f}")
+    print(f"q_unsettled_pct = {100 * second['unsettled_share']:.3f}")
+    print(f"integrator2_misfit_mv = {1e3 * second['misfit_v']:.3f}")
+    print(f"ota1_thermal_uv = {1e6 * measured['ota1']['thermal_inband_v']:.2f}")
+    print(f"ota1_flicker_uv = {1e6 * measured['ota1']['flicker_inband_v']:.2f}")
     print(f"q_cm_mv = {1e3 * measured['ota2']['output_cm_v']:.2f}")
+    print(f"q_cm_error_mv = {blocks.common_mode_error_mv(measured['ota2']['output_cm_v']):.2f}")
     for j in range(blocks.COMPARATORS):
         print(f"threshold{j}_mv = {1e3 * measured['thresholds_v'][j]:.2f}")
     print(f"vdda_rejection_db = {-20 * math.log10(measured['vdda_coupling']):.2f}")
