@@ -1,16 +1,17 @@
 .subckt comparator inp inn refp refn clk out vddd vss
 
 * input isolation
-* Each input reaches its gate through its own 4 kOhm and 0.3 pF, so the kick-back of this
-* comparator during its decision stays off the shared OTA2 outputs and ladder taps.
-xrinp inp ginp vss sky130_fd_pr__res_high_po w=1 l=10.7
-xrinn inn ginn vss sky130_fd_pr__res_high_po w=1 l=10.7
-xrrefp refp grefp vss sky130_fd_pr__res_high_po w=1 l=10.7
-xrrefn refn grefn vss sky130_fd_pr__res_high_po w=1 l=10.7
-xcinp ginp vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xcinn ginn vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xcrefp grefp vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xcrefn grefn vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* Each input reaches its gate through 12 kOhm and 0.1 pF, so the kick-back of this comparator
+* during its decision stays off the shared OTA2 outputs and ladder taps. A reference input
+* has only 1.2 kOhm here, because its tap already shows 10.8 kOhm.
+xrinp inp ginp vss sky130_fd_pr__res_high_po w=1 l=35.72
+xrinn inn ginn vss sky130_fd_pr__res_high_po w=1 l=35.72
+xrrefp refp grefp vss sky130_fd_pr__res_high_po w=1 l=2.55
+xrrefn refn grefn vss sky130_fd_pr__res_high_po w=1 l=2.55
+xcinp ginp vss sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+xcinn ginn vss sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+xcrefp grefp vss sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+xcrefn grefn vss sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 
 * kick-back cancellation
 * Each dummy matches its input device and has source and drain on clk. It holds a channel
