@@ -29,7 +29,7 @@ rphi2eb phi2eb_source p2e_b 100
 
 xbias vbp vbpc1 vbpc2 vbnc vbn vdda 0 bias
 xint2 i1p i1n sum2p sum2n qp qn vcm vrefn p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b vddd 0 int2_net
-xota2 sum2p sum2n qn qp cmfb2 cmfbgate2 vcm vbp vbpc2 vbnc vbn p1 p1_b p2 p2_b vdda 0 ota2
+xota2 sum2p sum2n qn qp cmfb2 cmfbgate2 reference2 vcm vbp vbn p1 p1_b p2 p2_b vdda 0 ota2
 
 * first integrator output through about the closed-loop output resistance of ota1
 vi1p i1p_source 0 pwl(0 0.9 5n 0.9 6n 0.92 65n 0.92 66n 0.8)

@@ -59,7 +59,7 @@ xota1 g1p g1n i1n i1p cmfb1 cmfbgate1 vcm vbp vbpc1 vbnc vbn p1 p1_b p2 p2_b vdd
 
 * second integrator
 xint2 i1p i1n sum2p sum2n qp qn vcm vrefn p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b vddd 0 int2_net
-xota2 g2p g2n qn qp cmfb2 cmfbgate2 vcm vbp vbpc2 vbnc vbn p1 p1_b p2 p2_b vdda 0 ota2
+xota2 g2p g2n qn qp cmfb2 cmfbgate2 reference2 vcm vbp vbn p1 p1_b p2 p2_b vdda 0 ota2
 
 * wire estimates between blocks
 cwire_i1p i1p 0 30f

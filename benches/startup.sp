@@ -42,7 +42,7 @@ rphi1b 0 p1_b 100
 rphi2 0 p2 100
 rphi2b vddd p2_b 100
 xota1 inp inn out1p out1n cmfb1 cmfb1 vcm vbp vbpc1 vbnc vbn p1 p1_b p2 p2_b vdda 0 ota1
-xota2 inp inn out2p out2n cmfb2 cmfb2 vcm vbp vbpc2 vbnc vbn p1 p1_b p2 p2_b vdda 0 ota2
+xota2 inp inn out2p out2n cmfb2 cmfb2 reference2 vcm vbp vbn p1 p1_b p2 p2_b vdda 0 ota2
 cwire_vbp vbp 0 50f
 cwire_vbpc1 vbpc1 0 50f
 cwire_vbpc2 vbpc2 0 50f

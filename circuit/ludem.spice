@@ -11,7 +11,7 @@ xota1 sum1p sum1n i1n i1p cmfb1 cmfb1 vcm vbp vbpc1 vbnc vbn p1 p1_b p2 p2_b vdd
 
 * second integrator and feed-forward
 xint2 i1p i1n sum2p sum2n qp qn vcm vrefn p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b vddd vss int2_net
-xota2 sum2p sum2n qn qp cmfb2 cmfb2 vcm vbp vbpc2 vbnc vbn p1 p1_b p2 p2_b vdda vss ota2
+xota2 sum2p sum2n qn qp cmfb2 cmfb2 reference2 vcm vbp vbn p1 p1_b p2 p2_b vdda vss ota2
 
 * quantizer, threshold j x 114.3 mV for comparator j + 3
 xladder vrefp vrefn t8 t10 t12 t14 t16 t18 t20 vss ladder
@@ -39,7 +39,6 @@ cwire_qp qp vss 40f
 cwire_qn qn vss 40f
 cwire_vbp vbp vss 50f
 cwire_vbpc1 vbpc1 vss 50f
-cwire_vbpc2 vbpc2 vss 50f
 cwire_vbnc vbnc vss 50f
 cwire_vbn vbn vss 50f
 
