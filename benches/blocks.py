@@ -16,7 +16,7 @@ import record  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 KIT_LIBRARY = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
-CELLS = ["clocks", "bias", "dac", "int1_caps", "ota1", "int2_net", "ota2", "ladder", "comparator"]
+CELLS = ["clocks", "bias", "dac", "int1_caps", "ota1", "int2_net", "ota2", "ladder", "comparator", "reset"]
 
 PARTS = ("capacitors", "gains", "dynamics", "thresholds", "coupling")
 MEAN_CODE_PARTS = ("capacitors", "gains", "thresholds")

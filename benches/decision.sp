@@ -20,7 +20,7 @@ vphi2_source phi2_source 0 pulse(0 {vddd} 62.5n 1n 1n 56n 125n)
 rphi2 phi2_source phi2 100
 vphi2e_source phi2e_source 0 pulse(0 {vddd} 62.5n 1n 1n 54n 125n)
 rphi2e phi2e_source phi2e 100
-xclocks phi1 phi1e phi2 phi2e p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b latch vddd 0 clocks
+xclocks phi1 phi1e phi2 phi2e vddd p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b latch hold hold_b vddd 0 clocks
 
 * Q at +1 mV through 1 kOhm a side
 * The middle comparator then decides with 1 mV of overdrive, the slowest case that

@@ -17,7 +17,7 @@ import tone  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 LOGIC = ROOT / "build" / "rtl" / "dwa_cosim.vvp"
-CELLS = ["clocks", "bias", "dac", "int1_caps", "ota1", "int2_net", "ota2", "ladder", "comparator"]
+CELLS = ["clocks", "bias", "dac", "int1_caps", "ota1", "int2_net", "ota2", "ladder", "comparator", "reset"]
 TIME_STEP = "2n"
 SETTLE = 16
 CYCLES = 80

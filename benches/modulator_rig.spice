@@ -28,12 +28,6 @@ rreset reset_source rst_n 100
 
 xdut vinp vinn vrefp vrefn vcm phi1 phi1e phi2 phi2e rst_n code0 code1 code2 vdda vddd 0 ludem
 
-* The common-mode control nodes see only capacitors. A bench-only 1 GOhm path to the
-* bias reference gives them a level at the operating point, and its time constant
-* is far longer than a run.
-rcmfb_start1 xdut.cmfb1 xdut.vbn 1g
-rcmfb_start2 xdut.cmfb2 xdut.vbn 1g
-
 * KLU factors the matrix that the extracted coupling capacitors fill in about a quarter
 * faster than the default solver, with the same codes. It is kept out of the noise bench,
 * where it fails.

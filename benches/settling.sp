@@ -10,6 +10,7 @@ first integrator settling after a full-scale DAC step
 .include ../circuit/int1_caps.spice
 .include ../circuit/ota1.spice
 .include ../circuit/int2_net.spice
+.include ../circuit/reset.spice
 
 * supplies
 * The clocks get their own VDDD source to read their power apart.
@@ -45,13 +46,14 @@ rphi2e phi2e_source phi2e 100
 vbits_source bits_source 0 pulse({vddd} 0 130n 1n 1n 124n 250n)
 rbits bits_source bits 100
 
-xclocks phi1 phi1e phi2 phi2e p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b latch vddd_clocks 0 clocks
+xclocks phi1 phi1e phi2 phi2e vddd_clocks p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b latch hold hold_b vddd_clocks 0 clocks
 xbias vbp vbpc1 vbpc2 vbnc vbn vdda 0 bias
 
 * first integrator
 xdac vinp vinn vrefp vrefn sum1p sum1n bits bits bits bits bits bits bits p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b vddd 0 dac
 xci1 sum1p i1p sum1n i1n int1_caps
 xota1 sum1p sum1n i1n i1p cmfb1 cmfb1 vcm vbp vbpc1 vbnc vbn p1 p1_b p2 p2_b vdda 0 ota1
+xreset1 i1p i1n sum1p sum1n cmfb1 vbn vcm vrefn 0 vddd vddd 0 reset wn=2 wp=4
 
 * second integrator input network, its summing node held at 0.5 V
 xint2 i1p i1n sum2p sum2n qp qn vcm vrefn p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b vddd 0 int2_net

@@ -12,17 +12,47 @@ xsecond first second vddd vss clocks_inv
 xcomplement second out_b vddd vss clocks_inv wn={wnb} wp={wpb}
 .ends clocks_phase
 
-.subckt clocks phi1 phi1e phi2 phi2e p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b latch vddd vss
+.subckt clocks_nand a b out vddd vss wn=1.68 wp=1.68
+xna out a stack vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb stack b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xpa out a vddd vddd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb out b vddd vddd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends clocks_nand
+
+.subckt clocks_tg a b on on_b vddd vss
+xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp a on_b b vddd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends clocks_tg
+
+* As clocks_phase, with the phase passed only while enable is high.
+.subckt clocks_gated_phase in enable out out_b vddd vss wn=1 wp=2 wnb=1 wpb=2
+xfirst in enable first vddd vss clocks_nand
+xtrue first out vddd vss clocks_inv wn={wn} wp={wp}
+xsecond first second vddd vss clocks_inv
+xcomplement second out_b vddd vss clocks_inv wn={wnb} wp={wpb}
+.ends clocks_gated_phase
+
+.subckt clocks phi1 phi1e phi2 phi2e rst_n p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b latch hold hold_b vddd vss
 
 * phi1, fourteen sampling gates and both CMFB refreshes
 xphase1 phi1 p1 p1_b vddd vss clocks_phase wn=1.5 wp=3 wnb=3 wpb=8
 
+* reset, taken while phi1 is high
+* The integrators are held, and phi2 and phi2e are stopped, from the first phi1 with rst_n low
+* to the first phi1 with rst_n high. Reset then ends at a phase edge, and the DAC never
+* moves charge into a held summing node.
+xsample rst_n sync p1 p1_b vddd vss clocks_tg
+xhold sync hold vddd vss clocks_inv wn=0.84 wp=1.68
+xfeedback hold feedback vddd vss clocks_inv
+xkeep feedback sync p1_b p1 vddd vss clocks_tg
+xrelease hold hold_b vddd vss clocks_inv wn=0.84 wp=1.68
+
 * phi2, fourteen phase gates and both CMFB refreshes
-xphase2 phi2 p2 p2_b vddd vss clocks_phase wn=1 wp=3 wnb=3 wpb=4
+xphase2 phi2 hold_b p2 p2_b vddd vss clocks_gated_phase wn=1 wp=3 wnb=3 wpb=4
 
 * early phases, top plate switches only
 xphase1e phi1e p1e p1e_b vddd vss clocks_phase wn=0.5 wp=1 wnb=1 wpb=2
-xphase2e phi2e p2e p2e_b vddd vss clocks_phase wn=1 wp=2 wnb=1 wpb=2
+xphase2e phi2e hold_b p2e p2e_b vddd vss clocks_gated_phase wn=1 wp=2 wnb=1 wpb=2
 
 * comparator clock
 * The kick-back dummies of the seven comparators hold about 2.8 pF of channel on
@@ -41,4 +71,6 @@ cp1eb p1e_b vss 20f
 cp2e p2e vss 20f
 cp2eb p2e_b vss 20f
 clatch latch vss 30f
+chold hold vss 20f
+choldb hold_b vss 20f
 .ends clocks

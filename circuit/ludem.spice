@@ -1,13 +1,17 @@
 .subckt ludem vinp vinn vrefp vrefn vcm phi1 phi1e phi2 phi2e rst_n code0 code1 code2 vdda vddd vss
 
 * clocks and bias
-xclocks phi1 phi1e phi2 phi2e p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b latch vddd vss clocks
+xclocks phi1 phi1e phi2 phi2e rst_n p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b latch hold hold_b vddd vss clocks
 xbias vbp vbpc1 vbpc2 vbnc vbn vdda vss bias
 
 * first integrator
 xdac vinp vinn vrefp vrefn sum1p sum1n b0 b1 b2 b3 b4 b5 b6 p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b vddd vss dac
 xci1 sum1p i1p sum1n i1n int1_caps
 xota1 sum1p sum1n i1n i1p cmfb1 cmfb1 vcm vbp vbpc1 vbnc vbn p1 p1_b p2 p2_b vdda vss ota1
+
+* reset of both integrators while rst_n is low
+xreset1 i1p i1n sum1p sum1n cmfb1 vbn vcm vrefn hold hold_b vddd vss reset wn=2 wp=4
+xreset2 qp qn sum2p sum2n cmfb2 reference2 vcm vrefn hold hold_b vddd vss reset
 
 * second integrator and feed-forward
 xint2 i1p i1n sum2p sum2n qp qn vcm vrefn p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b vddd vss int2_net
@@ -41,8 +45,5 @@ cwire_vbp vbp vss 50f
 cwire_vbpc1 vbpc1 vss 50f
 cwire_vbnc vbnc vss 50f
 cwire_vbn vbn vss 50f
-
-* start of a run
-.ic v(sum1p)=0.5 v(sum1n)=0.5 v(i1p)=0.9 v(i1n)=0.9 v(sum2p)=0.5 v(sum2n)=0.5 v(qp)=0.9 v(qn)=0.9
 
 .ends ludem
