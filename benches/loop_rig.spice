@@ -63,8 +63,8 @@ xint2 i1p i1n sum2p sum2n qp qn vcm vrefn p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b vd
 xota2 g2p g2n qn qp cmfb2 cmfbgate2 reference2 vcm vbp vbn p1 p1_b p2 p2_b vdda 0 ota2
 
 * reset switches, released
-xreset1 i1p i1n sum1p sum1n cmfb1 vbn vcm vrefn 0 vddd vddd 0 reset wn=2 wp=4
-xreset2 qp qn sum2p sum2n cmfb2 reference2 vcm vrefn 0 vddd vddd 0 reset
+xreset1 i1p i1n sum1p sum1n cmfb1 vbn vcm vrefn 0 vddd vddd 0 reset wn=4 wp=8
+xreset2 qp qn sum2p sum2n cmfb2 reference2 vcm vrefn 0 vddd vddd 0 reset wn=8 wp=16
 
 * wire estimates between blocks
 cwire_i1p i1p 0 30f

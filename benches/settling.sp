@@ -53,7 +53,7 @@ xbias vbp vbpc1 vbpc2 vbnc vbn vdda 0 bias
 xdac vinp vinn vrefp vrefn sum1p sum1n bits bits bits bits bits bits bits p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b vddd 0 dac
 xci1 sum1p i1p sum1n i1n int1_caps
 xota1 sum1p sum1n i1n i1p cmfb1 cmfb1 vcm vbp vbpc1 vbnc vbn p1 p1_b p2 p2_b vdda 0 ota1
-xreset1 i1p i1n sum1p sum1n cmfb1 vbn vcm vrefn 0 vddd vddd 0 reset wn=2 wp=4
+xreset1 i1p i1n sum1p sum1n cmfb1 vbn vcm vrefn 0 vddd vddd 0 reset wn=4 wp=8
 
 * second integrator input network, its summing node held at 0.5 V
 xint2 i1p i1n sum2p sum2n qp qn vcm vrefn p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b vddd 0 int2_net

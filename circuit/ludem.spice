@@ -10,8 +10,8 @@ xci1 sum1p i1p sum1n i1n int1_caps
 xota1 sum1p sum1n i1n i1p cmfb1 cmfb1 vcm vbp vbpc1 vbnc vbn p1 p1_b p2 p2_b vdda vss ota1
 
 * reset of both integrators while rst_n is low
-xreset1 i1p i1n sum1p sum1n cmfb1 vbn vcm vrefn hold hold_b vddd vss reset wn=2 wp=4
-xreset2 qp qn sum2p sum2n cmfb2 reference2 vcm vrefn hold hold_b vddd vss reset
+xreset1 i1p i1n sum1p sum1n cmfb1 vbn vcm vrefn hold hold_b vddd vss reset wn=4 wp=8
+xreset2 qp qn sum2p sum2n cmfb2 reference2 vcm vrefn hold hold_b vddd vss reset wn=8 wp=16
 
 * second integrator and feed-forward
 xint2 i1p i1n sum2p sum2n qp qn vcm vrefn p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b vddd vss int2_net
