@@ -60,7 +60,7 @@ build/layout/%.gds: layout/%.py | layout-setup
 # modulator runs and sign-off
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup sim test unit signoff switches comparator decision flow noise plots crossings offsets transfer
+.PHONY: setup sim test unit signoff switches comparator decision flow noise plots crossings offsets transfer powerup
 
 setup:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
@@ -112,6 +112,10 @@ transfer: layout logic
 
 offsets: logic
 	signoff sim signoff/ludem.toml offset --corner tt --samples 5 -j 5 --out build/offsets
+
+# the whole modulator from 0 V supplies, reset released after the bias has started
+powerup: layout logic
+	signoff sim signoff/ludem.toml powerup --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/powerup
 
 # one run of each block's shortest bench at the crossings of the specified ranges
 CROSSINGS := ss_cold_rc_low ff_hot_low_supply ff_cold_rc_high tt_vdda_low tt_vddd_low
