@@ -22,27 +22,32 @@ xsrcp srcp vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd
 xpcasn outn vbpc srcn vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xpcasp outp vbpc srcp vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
-* pmos cascode gate
-* The resistor drop sets the drain-source voltage of the sources. It follows their saturation
-* voltage over temperature, because the bias current goes as 1/(mobility R^2).
+* pmos cascode gate, 5.5 uA, diode at the cascodes' current density
+* The resistor drop sets the drain-source voltage of the sources, 0.40 V at ss_hot. It follows
+* their saturation voltage over temperature, because the bias current goes as 1/(mobility R^2).
 xrpc vdda pcdrop vss sky130_fd_pr__res_high_po w=0.69 l=130
 xpcdiode vbpc vbpc pcdrop vdda sky130_fd_pr__pfet_01v8_lvt w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xpcsink vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
-* nmos cascode gate, low for the swing of Q below VCM
+* nmos cascode gate, 5.3 uA, diode at the cascodes' current density
+* The resistor drop puts the folding sources' drains at 0.39 V at ss_hot, low for the swing
+* of Q below VCM.
 xncsource vbnc vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3.25 l=1 ad=0.94 as=0.94 pd=7.08 ps=7.08
 xncdiode vbnc vbnc ncdrop vss sky130_fd_pr__nfet_01v8_lvt w=1.27 l=0.5 ad=0.37 as=0.37 pd=3.12 ps=3.12
 xrnc ncdrop vss vss sky130_fd_pr__res_high_po w=0.69 l=120
 
 * replica half-cell, 1/8 scale, for the common-mode reference
-* One bias unit stands for a source and half the tail, so that every device that sets the
-* current sits in the same model bin as its original. The folding source is diode-connected
-* through the cascode, so the reference is the gate voltage at which the folding sources take
-* both currents with the outputs near VCM.
+* The folding source is diode-connected through the cascode, so the reference is the gate
+* voltage at which the folding sources take both currents with the outputs near VCM. One
+* bias unit stands for a source and half the tail, so that every device that sets the current
+* sits in the same model bin as its original. It is 0.25 um wider than a unit, because half
+* of its current stands for the tail, whose drain sits about 0.45 V lower.
 xrepsrc repsrc vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8.25 l=1 ad=2.39 as=2.39 pd=17.08 ps=17.08
 xreppcas reference vbpc repsrc vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrepcas reference vbnc repfold vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xrepfold repfold reference vss vss sky130_fd_pr__nfet_01v8 w=7 l=3 ad=2.03 as=2.03 pd=14.58 ps=14.58
+
+* reference bypass, 0.2 pF against the refresh charge
 xrepbypass reference vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * common-mode feedback
