@@ -14,20 +14,20 @@ The points are `[[corner]]` entries in `benches/crossings.toml`, which includes 
 
 ## Results
 
-Every figure below comes from one run of `make crossings` on the circuits, layouts and decks as they stand in the commit that carries this page's figures. It took 12 min 38 s of wall time and 28 min of CPU time (user plus sys) with at most four simulations at once, while the offset runs shared the machine.
+Every figure below comes from one run of the commands of `make crossings`, with `-j 1` in place of `-j 4` so that one simulation ran at a time, on the circuits, layouts and decks as they stand in the commit that carries this page's figures. It took 17 min 25 s of wall time and 17 min 31 s of CPU time (user plus sys), while other simulations shared the machine.
 
 Every row with a limit is met at every point, and every testbench gave all its figures. Limits are the specification's.
 
 | Figure | Limit | ss_cold_rc_low | ff_hot_low_supply | ff_cold_rc_high | tt_vdda_low | tt_vddd_low |
 |---|---|---|---|---|---|---|
-| first integrator settling to 0.1% (ns) | at most 45 | 23.0 | 34.4 | 37.6 | 31.0 | 30.5 |
-| OTA1 phase margin, differential (deg) | at least 60 | 92.0 | 90.8 | 90.5 | 90.3 | 91.3 |
-| OTA1 phase margin, common mode (deg) | at least 60 | 90.7 | 90.4 | 88.4 | 89.1 | 89.4 |
-| OTA2 phase margin, differential (deg) | at least 60 | 101.8 | 101.3 | 100.4 | 100.4 | 100.4 |
-| OTA2 phase margin, common mode (deg) | at least 60 | 100.6 | 100.2 | 98.0 | 99.6 | 98.4 |
-| bias start-up after the supply ramp (us) | at most 10 | 1.55 | 1.36 | 1.18 | 1.47 | 1.25 |
-| OTA1 summing nodes in loop1 (V) | 0.45 to 0.55 | 0.5000 | 0.4994 | 0.5000 | 0.5000 | 0.5000 |
-| OTA2 summing nodes in loop2 (V) | 0.45 to 0.55 | 0.5000 | 0.5000 | 0.5000 | 0.5000 | 0.5000 |
+| first integrator settling to 0.1% (ns) | at most 45 | 23.0 | 34.4 | 37.6 | 31.1 | 30.6 |
+| OTA1 phase margin, differential (deg) | at least 60 | 92.2 | 91.0 | 90.6 | 90.4 | 91.5 |
+| OTA1 phase margin, common mode (deg) | at least 60 | 90.6 | 90.5 | 88.4 | 89.1 | 89.4 |
+| OTA2 phase margin, differential (deg) | at least 60 | 100.2 | 98.6 | 99.2 | 98.7 | 99.2 |
+| OTA2 phase margin, common mode (deg) | at least 60 | 95.6 | 96.0 | 97.0 | 95.9 | 95.9 |
+| bias start-up after the supply ramp (us) | at most 10 | 1.26 | 1.07 | 0.98 | 1.22 | 1.02 |
+| OTA1 summing nodes in loop1 (V) | 0.45 to 0.55 | 0.5000 | 0.4991 | 0.5001 | 0.5000 | 0.5001 |
+| OTA2 summing nodes in loop2 (V) | 0.45 to 0.55 | 0.5000 | 0.5001 | 0.5001 | 0.5000 | 0.4999 |
 
 The slowest settling is at ff_cold_rc_high, 7.4 ns inside the limit, where the high passives load OTA1 most.
 
@@ -35,12 +35,12 @@ The figures below have no limit. Phase margins in phi1 come from the same loop1 
 
 | Figure | ss_cold_rc_low | ff_hot_low_supply | ff_cold_rc_high | tt_vdda_low | tt_vddd_low |
 |---|---|---|---|---|---|
-| OTA1 phase margin in phi1, differential (deg) | 83.6 | 84.7 | 85.1 | 83.9 | 84.7 |
-| OTA1 phase margin in phi1, common mode (deg) | 86.9 | 83.6 | 80.4 | 81.3 | 82.5 |
-| OTA2 phase margin in phi1, differential (deg) | 102.2 | 101.1 | 101.8 | 101.2 | 101.1 |
-| OTA2 phase margin in phi1, common mode (deg) | 97.0 | 98.7 | 98.0 | 98.7 | 96.8 |
-| outer comparator offset (mV) | 30.14 | 9.23 | 10.64 | 13.83 | 15.83 |
-| middle comparator offset (mV) | -0.02 | 0.02 | 0.02 | 0.02 | -0.02 |
+| OTA1 phase margin in phi1, differential (deg) | 83.9 | 85.1 | 85.4 | 84.2 | 85.0 |
+| OTA1 phase margin in phi1, common mode (deg) | 86.5 | 83.3 | 80.0 | 80.9 | 82.2 |
+| OTA2 phase margin in phi1, differential (deg) | 101.5 | 99.5 | 100.8 | 100.2 | 100.5 |
+| OTA2 phase margin in phi1, common mode (deg) | 93.1 | 96.3 | 98.1 | 96.6 | 95.8 |
+| outer comparator offset (mV) | 5.52 | -5.52 | -6.08 | -3.61 | -2.86 |
+| middle comparator offset (mV) | -0.02 | 0.02 | -0.02 | 0.02 | 0.02 |
 | DAC input (Ohm) | 2029 | 663 | 378 | 495 | 879 |
 | DAC VREFP path (Ohm) | 1750 | 1672 | 1227 | 1596 | 1640 |
 | DAC VREFN path (Ohm) | 1693 | 1440 | 684 | 970 | 1608 |
@@ -52,6 +52,6 @@ The figures below have no limit. Phase margins in phi1 come from the same loop1 
 | Cs2 top plate to summing node (Ohm) | 2364 | 1806 | 736 | 1078 | 2004 |
 | OTA CMFB refresh (Ohm) | 23127 | 8266 | 5131 | 6729 | 12704 |
 
-The middle comparator's offset is the last step of the threshold search (31 uV), so no offset is resolved there without mismatch. The outer comparator's threshold sits highest at ss_cold_rc_low. Its offset follows the ladder tap resistance against the 1 kOhm source of the testbench through the kick-back, and low poly resistance lowers the taps. It is a systematic shift of the outer threshold, which lowers the gain of the outer quantizer levels and is held by no row.
+The middle comparator's offset is the last step of the threshold search (31 uV), so no offset is resolved there without mismatch. Each ladder tap shows the same 12 kOhm to its comparator's reference inputs as the filters put in front of the signal inputs, so the kick-back settles alike on both sides. The outer offset lies between -6.1 and 5.5 mV, where it reached 30.1 mV at ss_cold_rc_low before the taps were matched. Note that the testbench drives the signal inputs through a further 1 kOhm.
 
 The switches run from VDDD, so the tt_vddd_low column is higher than tt_vdda_low throughout. The CMFB refresh replica keeps its PMOS well on VDDA.
