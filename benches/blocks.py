@@ -17,7 +17,7 @@ import record  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 KIT_LIBRARY = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
-CELLS = ["clocks", "bias", "dac", "int1_caps", "ota1", "int2_net", "ota2", "ladder", "comparator"]
+CELLS = ["clocks", "bias", "dac", "int1_caps", "ota1", "int2_net", "ota2", "ladder", "comparator", "reset"]
 
 PARTS = ("capacitors", "gains", "dynamics", "integrator2", "thresholds", "coupling", "noise")
 MEAN_CODE_PARTS = ("capacitors", "gains", "integrator2", "thresholds")
