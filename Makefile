@@ -83,7 +83,7 @@ switches:
 	@for corner in tt ss_hot ss_cold ff_cold; do signoff sim signoff/ludem.toml switches --corner $$corner --schematic; done
 
 comparator:
-	signoff sim signoff/ludem.toml comparator --corner tt --samples 30
+	signoff sim signoff/ludem.toml comparator --corner tt --samples 30 -j 4
 
 decision:
 	@for corner in tt ss_hot ss_cold ff_cold; do signoff sim signoff/ludem.toml decision --corner $$corner --out build/decision/$$corner || exit 1; done

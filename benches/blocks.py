@@ -64,6 +64,11 @@ LEAK_RANGE = (-0.1, 0.5)
 UNSETTLED_RANGE = (-0.05, 0.5)
 OFFSET_LIMIT = 0.05
 
+# Q's common mode starts from the reset state at VCM and wanders by a few tenths of a
+# millivolt at ss_hot without a geometric approach, so a record within 0.5 mV is taken
+# as settled at its mean. That is a tenth of the 5 mV allowed on Q's common mode.
+SETTLED_SPREAD = 5e-4
+
 # threshold search
 SEARCH_FIRST = 10
 SEARCH_SECOND = 9
@@ -177,12 +182,12 @@ def slew_rate(time, value, start, stop, width=0.5e-9):
     return fastest
 
 
-def settled_level(levels, flat=1e-4):
+def settled_level(levels, flat=SETTLED_SPREAD):
     levels = np.asarray(levels, dtype=float)
     if levels.size < 4 or not np.all(np.isfinite(levels)):
         raise ValueError("a settled level needs at least 4 finite cycles")
     if np.ptp(levels) < flat:
-        return float(levels[-1])
+        return float(np.mean(levels))
     final, _, _, misfit = exponential_fit(np.arange(levels.size, dtype=float), levels)
     if misfit > 0.05 * np.ptp(levels):
         raise ValueError("the levels do not approach a settled value geometrically")

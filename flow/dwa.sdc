@@ -5,9 +5,9 @@ set phi2_rise 62.5
 set phi2e_fall 117.5
 
 # comparator decision after phi2e falls, from make decision
-# The slow value is ss_cold with 1 mV of overdrive (2.89 ns) and the fast one ff_cold
-# with at least 115 mV (0.93 ns), each rounded outward.
-set decision_slow 2.9
+# The slow value is ss_cold with 1 mV of overdrive (2.98 ns) and the fast one ff_cold
+# with at least 115 mV (0.91 ns), each rounded outward.
+set decision_slow 3.0
 set decision_fast 0.9
 
 # each DAC bit drives fourteen units, each with a 0.42/0.84 inverter, a 2/0.15 nfet and

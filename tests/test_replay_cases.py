@@ -1,5 +1,6 @@
 import json
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -12,10 +13,16 @@ import run  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 
-# limits of the model_replay row
-CODE_MATCHES_MIN = 48
-I1_RMS_MAX_V = 2e-3
-Q_RMS_MAX_V = 5e-3
+
+def row_limit(name, bound):
+    rows = tomllib.loads((ROOT / "signoff" / "ludem.toml").read_text())["spec"]
+    return next(row[bound] for row in rows if row["name"] == name)
+
+
+# limits of the model_replay rows
+CODE_MATCHES_MIN = row_limit("model_replay", "min")
+I1_RMS_MAX_V = 1e-3 * row_limit("model_replay_i1", "max")
+Q_RMS_MAX_V = 1e-3 * row_limit("model_replay_q", "max")
 
 
 def within_limits(found):
