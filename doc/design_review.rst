@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the specification, the plan and the locked limits. They worked concrete cases through it by hand and reported only faults that they could show. A second reading of the plan later added three cases (rows 11 to 13), and the first transistor-level cut and the review of its landing added rows 14 to 21. Each row gives the failing case, its severity, the fix and the test or run that covers it. The real-number model and the logic's flow, built last, added row 22.
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the specification, the plan and the locked limits. They worked concrete cases through it by hand and reported only faults that they could show. A second reading of the plan later added three cases (rows 11 to 13), and the first transistor-level cut and the review of its landing added rows 14 to 21. Each row gives the failing case, its severity, the fix and the test or run that covers it. The real-number model and the logic's flow, built last, added row 22. A review of the signed-off design, which read the netlists, the layouts with their extraction and the model and reran parts of them, gave row 22 its fix and added rows 23 to 35.
 
 .. list-table::
    :header-rows: 1
@@ -118,7 +118,72 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The model takes the circuit's thresholds.
      - ``sndr`` row: the model's comparators take the thresholds of the comparator block run.
    * - 22
-     - Q's common mode settles 36 to 44 mV below VCM at every corner (the switched-capacitor CMFB of OTA2). The signal pairs of the comparators then run at a lower overdrive than their reference pairs, so every threshold but the middle one sits about 16% wide (405.5 mV against 342.9 mV for the outer ones at tt) and the quantizer gain is about 1.7 instead of 2.
+     - OTA2's PMOS sources sat in triode at every corner (Vds - Vdsat of -46 to -79 mV in phi2), because vbpc2 was only 0.75 V below VDDA. The CMFB pulled the folding-source gates 35 to 39 mV below vbn, so Q's common mode settled that far below VCM (0.856 V at ss_hot), every threshold but the middle one sat about 16% wide and OTA2's gain was 83.5 at ss_hot.
+     - serious
+     - OTA2 makes its own PMOS and NMOS cascode gates, with every device at least 106 mV in saturation at ss_hot, and takes its CMFB reference from a 1/8-scale replica half-cell in place of vbn. A 1/16-scale replica fell below the kit's 7 um model bin and left Q 55 mV low.
+     - Project row ``q_common_mode`` (Q within 5 mV of VCM in the clocked OTA2 block run of the ``model`` bench, every corner) and the ``sndr`` row at ss_hot.
+   * - 23
+     - The model derived the second integrator's a1 and a2 from capacitances and a 1 Hz gain (0.906 and 1.861 at ss_hot), while one-cycle fits of the transistor records gave about 1.03 and 1.79, so the worst-corner SNDR rested on a modelling error.
+     - serious
+     - A clocked block run of int2_net with OTA2 and the seven comparators on their ladder, driven by OTA1's own step response, fits a1, a2 and Q's leak on Q at the end of phi1 and the share of each step still unsettled when the comparators decide. The model keeps the settled Q and decides on the read value. Fitting on the read value alone mixed the two and missed Q by 6.6 mV rms in a replay.
+     - ``sndr`` row, and the project rows ``model_replay``, ``model_replay_i1`` and ``model_replay_q``. The fit has its own tests (known answer, a factor of 2, a swapped sign, a late cycle, short and garbled records).
+   * - 24
+     - model_agreement compares sinc2-weighted means, which equal the input to O(1/N^2) for any stable second-order loop, so a model with one unit 1.5 times too large, every threshold doubled, Cs2 doubled or c1 halved stays within 0.14 %FS of the transistors.
+     - serious
+     - Every ``modulator_dc`` run also replays each of its 64 cycles in the model that the ``sndr`` row uses (noise off, every block run of the same command), started from the transistors' raw bits, I1 and settled Q of the cycle before, and compares the next code, I1 and Q.
+     - Project rows ``model_replay`` (at least 48 of 64 codes), ``model_replay_i1`` (at most 2 mV rms) and ``model_replay_q`` (at most 5 mV rms). ``tests/test_replay_cases.py`` applies the four perturbations to two recorded runs and each must fail those limits. Doubling every threshold changes no decision at 0 FS, where only the middle threshold decides, so that case stays as a listed miss.
+   * - 25
+     - OTA1's noise in the model was a typed table equal to ``make noise``, and CI ran no noise bench, so a change to OTA1 never reached the ``sndr`` row.
+     - serious
+     - ``.noise`` of OTA1 in its integrating-phase feedback with its loads is a block run of the ``model`` bench at every corner and sample (KLU off), summing only OTA1's own devices. The table is deleted.
+     - ``sndr`` row, and ``tests/test_noise_budget.py`` for the sums.
+   * - 26
+     - The top level held an ``.ic`` line and the modulator rig gave each CMFB control node a 1 GOhm path, so no bench showed that the product starts by itself. From 0 V supplies with neither, the loop regulated only after 28 to 33 cycles. Tying the control nodes alone would leave the outputs free to rail and the sense capacitors about 0.5 V in error.
+     - serious
+     - While rst_n is low, the ``reset`` cell holds each OTA's outputs at VCM, its summing nodes at VREFN and its CMFB control node at its reference, and the clocks cell stops phi2 and phi2e, so no DAC charge reaches a held node and reset ends at a rise of phi1. The ``.ic`` and the start paths are gone, and every modulator run's operating point is the reset state.
+     - ``dc_accuracy``, ``tone_gain`` and the model rows of ``modulator_dc``, all started from the reset state. ``make powerup`` starts the whole modulator from 0 V supplies at the four corners.
+   * - 27
+     - OTA1's input quad was not point-symmetric (inp 29.30 fF against inn 26.18 fF extracted), so PSRR at tt without mismatch was 81.6 dB extracted against 119.1 dB from the schematics.
+     - serious
+     - The lower input row is the upper one turned through 180 degrees with its buses and ties, two m4 tracks join the gates and leave side by side, and every other row is mirrored with the sides exchanged.
+     - ``tests/test_layout.py`` extracts OTA1 and holds inp and inn within 0.3 fF and outp and outn within 1 fF (27.47 and 27.45 fF, 41.54 and 41.70 fF). PSRR at tt without mismatch is recorded in the datasheet.
+   * - 28
+     - The DAC's summing pads reached OTA1 only across clock wires, and no netlist carried a wire load on sum1p and sum1n.
+     - serious
+     - The DAC's phase columns lie left of its switches, so its summing pads leave on m4 to the right edge behind a grounded strip without crossing a clock wire. The top level carries 1.3 fF on each of sum1p and sum1n (13 um at 0.1 fF/um from the floorplan).
+     - ``settling`` and ``psrr`` rows on the extracted DAC. The first integrator drawn as one cell is still to come.
+   * - 29
+     - One via1 carried 160 uA of OTA1's folding current (55% of the kit's per-via limit at 90 C), no ring guarded the input pair's well beside a buck, vbn coupled 4.1 fF to p1, and the README did not say that density and antenna rules are not run.
      - minor
-     - None. Every row holds with the wider thresholds, which the block runs measure and the model carries. With the block runs of CI run 6, the model with Q centred on VCM gives 76.1 dB at tt and 75.5 dB at ss_hot, against 75.7 and 73.0 dB with Q where it settles.
-     - ``model`` bench (the comparator block run at Q's common mode) and the ``sndr`` row.
+     - 2 x 2 via arrays on every strap, lane and ring joint, a grounded p+ ring round the input well, bias lines below a grounded line with the clock lines above it (vbn to p1 now 0.16 fF). The kit's fill-obstruction layers are not drawn, because Magic's extraction dropped most of the coupling under them (inp from 27.48 to 11.20 fF with no conductor moved).
+     - DRC and LVS of ota1 and dac. The README names the density and antenna rules as not run, and the missing fill obstruction with its reason.
+   * - 30
+     - OTA2 drew 535 uA of the 1.72 mW at tt to drive the comparators' 0.3 pF input filters.
+     - minor
+     - OTA2 at 100 uA of tail current with every current source halved and the input pair kept, and comparator input filters of 12 kOhm and 0.1 pF, kept after 30 mismatch samples at tt (outer offset sigma 3.8 mV). The bias branches were left as they are.
+     - ``power`` row and the project row ``power_target`` (at most 1.2 mW at tt).
+   * - 31
+     - The ripple spur figure was partly the quantization floor: with the coupling set to zero the same bins read -94.9 to -96.3 dBFS.
+     - minor
+     - A ripple-free record with the same seed and stimulus is subtracted in the same bins, and a spur that does not stand above that floor is printed as a bound, the larger of the two records.
+     - ``ripple_spur`` (stretch) with ``ripple_floor_dbfs`` and ``ripple_above_floor`` beside it, and ``tests/test_spectrum.py``.
+   * - 32
+     - The outer comparator's offset reached 30.1 mV at ss, -40 C with low passives, and it depended on the source resistance of its inputs (21.3 mV from 1 Ohm, 1.1 mV from 8.2 kOhm), because the signal side came from OTA2 and the reference side from ladder taps.
+     - serious
+     - Every ladder tap reaches its comparators through its own resistor, so each tap shows 10.8 kOhm, and the reference inputs add 1.2 kOhm against 12 kOhm on the signal inputs. Both are res_high_po, so the match holds over the resistor corners.
+     - ``make comparator`` (outer offset -3.7 mV mean, 3.8 mV sigma over 30 samples at tt) and the comparator crossings of ``make crossings`` (-6.1 to 5.5 mV).
+   * - 33
+     - No test reached ``model_start``, ``model_gap`` or ``mean_code_error``: a copy that read I1 and Q, or the codes, one cycle late still passed every test.
+     - serious
+     - Tests on a synthetic transistor record made by the model itself.
+     - ``tests/test_replay.py``: the replay reproduces the model run's codes exactly and a start one cycle off fails, and ``mean_code_error`` gets a known mean, a swapped sign and short or garbled records that must fail.
+   * - 34
+     - The layout scripts held their positions as typed numbers and each carried its own layers and contacts, so changing a pitch or a column count broke LVS and OTA2 could not be drawn from the OTA script.
+     - minor
+     - ``layout/drawing.py`` holds layers, contacts, via arrays with the kit's enclosures, rows, rings, MIM units and labels for both scripts, positions follow from sizes and pitches, and the OTA script draws from a table of sizes.
+     - DRC and LVS of both blocks, which also passed with another lane pitch, row gap and clearance in OTA1 and with the DAC at a 14 um pitch.
+   * - 35
+     - The repairs add a clocked block run to every model run and every block run to every DC run, on top of CI runs that already took 153 to 195 core-minutes.
+     - serious
+     - The clocked int2_net run is OTA2, int2_net and the comparators for 30 cycles, not the modulator, and the 64 replays run in one Icarus call. OTA2 at half current and lighter filters cost nothing in CPU.
+     - The CPU of the whole ``.ci/run``, recorded in the README with the CPU of each new bench part.
