@@ -85,13 +85,14 @@ These recorded runs stay outside CI:
 | Command | What it records |
 |---|---|
 | `make layout` | writes `build/layout/ota1.gds` and `build/layout/dac.gds` from the layout scripts |
-| `make noise` | `.noise` of OTA1 in its integrating-phase loop at the four corners and the noise budget that follows |
+| `make noise` | `.noise` of OTA1 in its integrating-phase loop at the four corners and the noise budget that follows (the `model` bench runs OTA1's `.noise` itself for the model) |
 | `make offsets` | the untrimmed offset of five mismatch samples at tt |
 | `make crossings` | each block's shortest bench at five crossings of the specified ranges, recorded in `doc/crossings.md` |
 | `make switches` | the on-resistance of every transmission gate at the four corners |
 | `make comparator` | the offsets of the outer and middle comparators over 30 mismatch samples at tt |
 | `make overload` | the model's block runs at the four corners, then DC inputs up to 0.9 FS and overload bursts in the model at each |
 | `make decision` | the comparators' decision time after phi2e falls at the four corners, which the flow's constraints take |
+| `make powerup` | the whole modulator from supplies, references and VCM ramped from 0 V in 1 us, with reset released 0.6 us after the ramp, at the four corners and 0.5 FS: the cycle at which the loop regulates and the mean of 64 codes after 16 settling cycles |
 | `make transfer` | the transistor-level DC transfer at tt at six inputs between those of the dc_accuracy row |
 | `make flow` | the OpenROAD flow of the logic, as the `flow` bench runs it |
 | `make plots` | the datasheet's curves from the last sign-off run (`RUN=` another run's `spec` folder) and `make transfer`, and the two layout pictures |
