@@ -21,7 +21,7 @@ The summing nodes of both integrators sit at VREFN (0.5 V) behind PMOS input pai
 | vinp, vinn | input | 0.9 V common mode, 0.8 V differential peak at 1 FS, driven through 1 kOhm each |
 | vrefp, vrefn, vcm | input | 1.3 V, 0.5 V and 0.9 V references |
 | phi1, phi1e, phi2, phi2e | input | non-overlapping 8 MHz phases at VDDD level, with early copies for bottom-plate sampling |
-| rst_n | input | logic reset, active low |
+| rst_n | input | reset, active low: clears the logic and holds both integrators in their reset state (see Reset) |
 | code0, code1, code2 | output | count of the registered decision (0 to 7), valid from phi1 to the next phi1 |
 | rotate (logic) | input of `dwa` | pointer rotation (DWA) when high, pointer held at unit 0 when low; tied to VDDD inside `ludem`, and driven low only in the model's frozen-pointer run |
 | vdda | supply | analog supply, 1.62 V to 1.98 V |
@@ -49,28 +49,35 @@ The logic is timed in the `flow` bench, which takes `rtl/dwa.sv` through the kit
 
 The worst setup path runs from rotate to the pointer register at the slow corner, within the 4.6 ns between the raw bits' latest arrival and the next rise of phi1. The kit has no view at 125 C, and at 1.60 V its -40 C cells are slower than its 100 C ones.
 
+## Reset
+
+While rst_n is low the `clocks` cell holds phi2 and phi2e low and the two `reset` cells hold each OTA's outputs at VCM, its summing nodes at VREFN and its CMFB control node at its reference (vbn for OTA1, the replica for OTA2). The sense capacitors then hold exactly the charge of the settled loop, and no DAC charge reaches a held node. rst_n is sampled while phi1 is high, so reset begins and ends at a rise of phi1, and the loop starts from empty integrators in the next phi2. Every modulator bench starts from this state: its operating point is taken with rst_n low and reset is released 100 ns in, with no initial condition and no bench-only path on the product's nodes. After a start from 0 V supplies, reset must be released once the bias has started (the startup row, within 1.53 us of the start of a 1 us ramp).
+
 ## Blocks
 
 | Cell | Contents | View in the sign-off |
 |---|---|---|
 | ota1 | folded-cascode OTA, pfet_01v8_lvt input pair, NMOS folding sources driven by switched-capacitor CMFB, with the sensed node (cmfb) and the folding source gates (cmfbgate) as separate ports joined at the top level | extracted layout |
-| ota2 | the same topology, scaled for the comparator load | schematic |
-| bias | cascoded beta multiplier on res_high_po with start-up, bias voltages for both OTAs, and a PMOS cascode gate for OTA1 (vbpc1) 0.28 V below that of OTA2 (vbpc2) | schematic |
+| ota2 | the same topology at 100 uA of tail current, with its own PMOS and NMOS cascode gates and a 1/8-scale replica half-cell that gives its CMFB reference | schematic |
+| bias | cascoded beta multiplier on res_high_po with start-up, vbp, vbn and vbnc, and OTA1's PMOS cascode gate (vbpc1), taken 0.28 V below an inner gate (vbpc2) | schematic |
 | dac | fourteen 200 fF cap_mim_m3_1 units, each with its own input gate, VREFP and VREFN select gates, phase gate and bit inverter, and the top-plate switches of the first integrator | extracted layout |
 | int1_caps | Ci1 = 2.8 pF a side, fourteen 200 fF units | schematic |
 | int2_net | Cs2 = 125 fF with its switches, Cff = 250 fF crossed, Ci2 = 125 fF | schematic |
-| comparator | StrongARM with signal and reference input pairs, input isolation and kick-back cancellation, no SR latch | schematic |
-| ladder | 28 res_high_po units between VREFP and VREFN | schematic |
-| clocks | phase buffers, complements and the comparator clock | schematic |
+| comparator | StrongARM with signal and reference input pairs, 0.1 pF input filters (12 kOhm on the signal inputs, 1.2 kOhm on the reference inputs), kick-back cancellation, no SR latch | schematic |
+| reset | transmission gates that hold an OTA's outputs at VCM, its summing nodes at VREFN and its CMFB control node at its reference while reset is held, one for each integrator | schematic |
+| ladder | 28 res_high_po units between VREFP and VREFN, and a res_high_po from each tap to its comparators that brings every tap to 10.8 kOhm | schematic |
+| clocks | phase buffers, complements, the comparator clock, and a latch that samples rst_n while phi1 is high and stops phi2 and phi2e while reset is held | schematic |
 | dwa (logic) | raw-bit register, ones count, pointer modulo 7 (held at unit 0 when rotate is low) and window, in SystemVerilog through d_cosim | Icarus |
 
 Every transmission gate pairs nfet_01v8_lvt with pfet_01v8_lvt (PMOS L of at least 0.35 um). A DAC unit selects its reference with its bit during phi1 and joins it to the bottom plate through its phase gate in phi2. The bit changes only early in phi1, so the brief overlap of the two select gates when it changes has settled long before any sampling edge.
+
+OTA2's PMOS cascode gate sits a resistor drop below VDDA, so its sources keep at least 150 mV of saturation margin at ss_hot, and its own NMOS cascode gate lets Q swing 0.23 V below VCM a side. Its refresh capacitors hold VCM against the gate voltage of a replica half-cell whose folding source is diode-connected through its cascode, so Q's common mode settles on VCM. The replica's devices are at least 7 um wide, in the same model bin as the OTA's own. Every ladder tap reaches its comparators through 10.8 kOhm and every signal input through OTA2 and 12 kOhm, so the kick-back of a decision settles alike on both sides of each comparator.
 
 The bias core cascodes both PMOS from one gate, with vbp taken below the second cascode, and cascodes ncore2, so the drain voltages of each matched pair are equal and the current moves about 0.4% per 100 mV of VDDA. The PMOS cascode gates are generated by a cascoded mirror of the core, so they keep a fixed drop below VDDA.
 
 ## Real-number model
 
-`model/ludem.sv` (module `ludem_model`) is a real-number SystemVerilog model of the modulator for the chip's simulations. It instantiates the same `rtl/dwa.sv` as the transistor-level runs and follows the loop phase by phase. When phi1e falls the units hold the input and Cs2 holds I1. When phi2e falls each side's charge is balanced on Ci1 with the summing node at the output over the OTA gain, the step is settled by a slew-limited start and a first-order tail over the time that phi2e was high, and the gain falls with the output level (to half at the OTA's swing) until the output stops at its limit, where the gain has fallen to a tenth. Cs2 and the crossed Cff then move Q in the same way, and seven comparators decide on Q. The logic registers the decisions at the next rise of phi1. It runs in Icarus Verilog 13 (`iverilog -g2012`), and one record of 2^15 cycles takes about 4 s of one core without noise and 8 to 9 s with it.
+`model/ludem.sv` (module `ludem_model`) is a real-number SystemVerilog model of the modulator for the chip's simulations. It instantiates the same `rtl/dwa.sv` as the transistor-level runs and follows the loop phase by phase. When phi1e falls the units hold the input and Cs2 holds I1. When phi2e falls each side's charge is balanced on Ci1 with the summing node at the output over the OTA gain, the step is settled by a slew-limited start and a first-order tail over the time that phi2e was high, and the gain falls with the output level (to half at the OTA's swing) until the output stops at its limit, where the gain has fallen to a tenth. The second integrator follows its clocked block run: the settled Q obeys Q[n] = (1 - leak) Q[n-1] + a2 I1[n-1] + a1 (I1[n] - I1[n-1]) + c, and the comparators decide on Q short of that step by the measured unsettled share. The logic registers the decisions at the next rise of phi1. It runs in Icarus Verilog 13 (`iverilog -g2012`), and one record of 2^15 cycles takes about 4 s of one core without noise and 8 to 9 s with it.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -86,14 +93,15 @@ The bias core cascodes both PMOS from one gate, with vbp taken below the second 
 |---|---|---|
 | DAC units | `unit_p0_f` to `unit_n6_f` (F) | capacitor block run, each unit under the run's mismatch seed |
 | integrator capacitors | `integrator1_*_f`, `sample2_*_f`, `feedforward_*_f`, `integrator2_*_f` (F) | capacitor block run |
-| OTAs | `ota1_gain`, `ota1_tau_s`, `ota1_slew_v_per_s`, `ota1_swing_v`, `ota1_limit_v` and the same for OTA2 | OTA1 (extracted) and OTA2 block runs in the integrating phase |
+| first integrator | `ota1_gain`, `ota1_tau_s`, `ota1_slew_v_per_s`, `ota1_swing_v`, `ota1_limit_v` | OTA1 (extracted) block run in the integrating phase |
+| second integrator | `integrator2_sample_v_per_v` (a2), `integrator2_feedforward_v_per_v` (a1), `integrator2_leak_per_cycle`, `integrator2_offset_v`, `integrator2_unsettled_share`, `ota2_limit_v` | clocked run of int2_net and OTA2 with the seven comparators on their ladder for 30 cycles, driven by OTA1's own step response, fitted on Q at the end of phi1 and as the comparators read it; OTA2's limit from its AC block run |
 | comparators | `threshold0_v` to `threshold6_v` at VCM, `threshold_cm_gain0_v_per_v` to `6`, `q_cm_v` | comparator block run at Q's common mode from the OTA2 run and at VCM |
 | supply | `vdda_coupling_v_per_v` | AC run of OTA1 with the bias cell at 100 kHz, referred by Cs/Ci1 of the same run |
-| noise | `ota1_thermal_inband_v`, `ota1_flicker_inband_v`, `temperature_k`, `noise_on`, `seed` | OTA1 figures of `make noise` at the corner (a `.noise` estimate), kT/C from the capacitances |
+| noise | `ota1_thermal_inband_v`, `ota1_flicker_inband_v`, `temperature_k`, `noise_on`, `seed` | `.noise` of OTA1 in its integrating-phase feedback with its loads at the corner and sample (an estimate), summed over OTA1's own devices, kT/C from the capacitances |
 
-kT/C noise of the DAC units (both phases) and of Cs2 and OTA1's thermal and flicker noise come from one seeded Gaussian generator. Flicker noise is the sum of six first-order processes, one a decade, scaled to the in-band figure of `make noise`. The model leaves out comparator noise and hysteresis, and OTA2 settles from I1's final value rather than following it.
+kT/C noise of the DAC units (both phases) and of Cs2 and OTA1's thermal and flicker noise come from one seeded Gaussian generator. Flicker noise is the sum of six first-order processes, one a decade, scaled to the in-band figure of the noise block run. The model leaves out comparator noise and hysteresis.
 
-`model/run.py` writes the parameters from a `blocks.json`, compiles and runs the model with a stimulus testbench, and reads the record of code, I1 and Q. A run can replay a transistor-level run: the raw bits of its first cycles are forced so that the pointer takes the same path, and I1 and Q are loaded at the start cycle. `model/spectrum.py` measures the codes with a four-term Blackman-Harris window: SNDR over bins 1 to 512 of 2^15 (125 kHz) without the DC and tone lobes, SFDR as the largest other lobe in band, and the power near any frequency in dBFS.
+`model/run.py` writes the parameters from a `blocks.json`, compiles and runs the model with a stimulus testbench, and reads the record of code, I1 and Q. A run can follow a transistor-level run in two ways. For the agreement row the raw bits of its first cycles are forced so that the pointer takes the same path, and I1 and the settled Q are loaded at the start cycle. For the replay rows every cycle starts again from the transistors' raw bits, I1 and settled Q of the cycle before, and the model's next code, I1 and Q are kept, all 64 cycles in one Icarus run. `model/spectrum.py` measures the codes with a four-term Blackman-Harris window: SNDR over bins 1 to 512 of 2^15 (125 kHz) without the DC and tone lobes, SFDR as the largest other lobe in band, and the power near any frequency in dBFS.
 
 ## Layout
 
