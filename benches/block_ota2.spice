@@ -173,8 +173,8 @@ end
 
 if operation = 1
 
-  * clocked, first at zero input for the output common mode in operation, then with
-  * a new I1 at each phi2 for the coefficients of the second integrator
+  * clocked, first at zero input and then with a new I1 at each phi2, for the output
+  * common mode in operation and the coefficients of the second integrator
   alter @vi1p[pwl] = [ 0 0.9 1 0.9 ]
   alter @vi1n[pwl] = [ 0 0.9 1 0.9 ]
   alter @vphi1[pulse] = [ 0 $vddd_level 61.5n 1n 1n 56.5n 125n ]

@@ -64,10 +64,10 @@ LEAK_RANGE = (-0.1, 0.5)
 UNSETTLED_RANGE = (-0.05, 0.5)
 OFFSET_LIMIT = 0.05
 
-# Q's common mode starts from the reset state at VCM and wanders by a few tenths of a
-# millivolt at ss_hot without a geometric approach, so a record within 0.5 mV is taken
-# as settled at its mean. That is a tenth of the 5 mV allowed on Q's common mode.
-SETTLED_SPREAD = 5e-4
+# Q's common mode wanders by up to 1.7 mV over the clocked run (ff_cold), with the
+# comparators' kick-back, and need not approach its level geometrically. A record that
+# stays within 2.5 mV, half the 5 mV allowed on Q's common mode, is taken at its mean.
+SETTLED_SPREAD = 2.5e-3
 
 # threshold search
 SEARCH_FIRST = 10
@@ -425,7 +425,7 @@ def clocked(runner, shape):
     reads = cycles * record.PERIOD + CLOCKED_SAMPLE
     ends = cycles * record.PERIOD + CLOCKED_SETTLED
     common = (record.sample(table, "v(qp)", reads) + record.sample(table, "v(qn)", reads)) / 2
-    output_cm = settled_level(common[CLOCKED_SKIP:CLOCKED_ZERO])
+    output_cm = settled_level(common[CLOCKED_SKIP:])
     i1 = record.sample(table, "v(i1p)", reads) - record.sample(table, "v(i1n)", reads)
     q_read = record.sample(table, "v(qp)", reads) - record.sample(table, "v(qn)", reads)
     q_settled = record.sample(table, "v(qp)", ends) - record.sample(table, "v(qn)", ends)

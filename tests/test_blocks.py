@@ -146,7 +146,7 @@ def test_settled_level_of_a_wandering_record_is_its_mean():
     levels = 0.8995 + np.array([0.0, -0.2, -0.3, -0.1, 0.1, -0.2, 0.05, -0.15]) * 1e-3
     assert blocks.settled_level(levels) == pytest.approx(np.mean(levels), abs=1e-9)
     with pytest.raises(ValueError):
-        blocks.settled_level(0.8995 + np.array([0.0, -0.6, 0.0, -0.6, 0.0, -0.6, 0.0, -0.6]) * 1e-3)
+        blocks.settled_level(0.8995 + np.array([0.0, -3.0, 0.0, -3.0, 0.0, -3.0, 0.0, -3.0]) * 1e-3)
 
 
 @pytest.mark.parametrize("levels", [[0.9, 0.88, 0.87], [0.9, np.nan, 0.87, 0.86], [0.9, 0.85, 0.9, 0.85, 0.9, 0.85, 0.9, 0.85]])
