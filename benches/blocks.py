@@ -37,14 +37,12 @@ SMALL_STEP = (5e-9, 65e-9)
 LARGE_STEP = (65e-9, 125e-9)
 
 # ota2 clocked run
-# Q and I1 are read 1 ns before phi2e falls, and the first two cycles still carry the
-# start. I1 rests at zero for the common mode, then takes a new level (differential
-# volts) at each rise of phi2, in steps of at most 0.12 V as in operation, which move
-# Q over about +-0.3 V.
+# Q and I1 are read 1 ns before phi2e falls. I1 rests at zero for the first cycles,
+# then takes a new level (differential volts) at each rise of phi2, in steps of at most
+# 0.12 V as in operation, which move Q over about +-0.3 V.
 CLOCKED_ZERO = 10
 CLOCKED_SAMPLE = 54e-9
 CLOCKED_SETTLED = 123.5e-9
-CLOCKED_SKIP = 2
 EXCITATION_V = (
     -0.113, -0.046, -0.067, -0.017, -0.016, 0.003, 0.113, 0.150, 0.130, 0.041,
     -0.072, 0.045, -0.045, 0.045, -0.056, -0.057, -0.122, -0.051, 0.045, 0.150,
@@ -64,10 +62,12 @@ LEAK_RANGE = (-0.1, 0.5)
 UNSETTLED_RANGE = (-0.05, 0.5)
 OFFSET_LIMIT = 0.05
 
-# Q's common mode wanders by up to 1.7 mV over the clocked run (ff_cold), with the
-# comparators' kick-back, and need not approach its level geometrically. A record that
-# stays within 2.5 mV, half the 5 mV allowed on Q's common mode, is taken at its mean.
+# Q's common mode starts near VCM and reaches its level as the CMFB refresh takes out
+# 0.72 to 0.8 of its error a cycle, so it is read over the last ten cycles of the clocked
+# run. There it wanders by up to 1 mV with the steps of I1, so a record that stays within
+# 2.5 mV, half the 5 mV allowed on Q's common mode, is taken at its mean.
 SETTLED_SPREAD = 2.5e-3
+CM_CYCLES = 10
 
 # threshold search
 SEARCH_FIRST = 10
@@ -425,7 +425,7 @@ def clocked(runner, shape):
     reads = cycles * record.PERIOD + CLOCKED_SAMPLE
     ends = cycles * record.PERIOD + CLOCKED_SETTLED
     common = (record.sample(table, "v(qp)", reads) + record.sample(table, "v(qn)", reads)) / 2
-    output_cm = settled_level(common[CLOCKED_SKIP:])
+    output_cm = settled_level(common[-CM_CYCLES:])
     i1 = record.sample(table, "v(i1p)", reads) - record.sample(table, "v(i1n)", reads)
     q_read = record.sample(table, "v(qp)", reads) - record.sample(table, "v(qn)", reads)
     q_settled = record.sample(table, "v(qp)", ends) - record.sample(table, "v(qn)", ends)
