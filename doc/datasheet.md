@@ -40,14 +40,14 @@ The period starts at the rise of phi1. phi1 is high from 0 to 57 ns and phi2 fro
 | phi2e falls | charge frozen on Ci1 and Ci2, comparators decide and hold until phi2e rises |
 | phi1 rises | logic registers the raw decisions and advances the pointer by the count last applied, and the new bits select each unit's reference |
 
-The logic is timed in the `flow` bench, which takes `rtl/dwa.sv` through the kit's stock OpenROAD flow on sky130hd (`flow/config.mk`, `flow/dwa.sdc`) and times the routed design at each corner alone with a 5% derate. phi1 is the clock at 125 ns. The raw bits arrive 117.5 ns plus the comparator decision after phi1 rises, between 118.4 and 120.4 ns (see the comparators below), and the DAC bits and code must settle before phi2 rises at 62.5 ns, each DAC bit with 0.5 pF of unit drivers.
+The logic is timed in the `flow` bench, which takes `rtl/dwa.sv` through the kit's stock OpenROAD flow on sky130hd (`flow/config.mk`, `flow/dwa.sdc`) and times the routed design at each corner alone with a 5% derate. phi1 is the clock at 125 ns. The raw bits arrive 117.5 ns plus the comparator decision after phi1 rises, between 118.4 and 120.5 ns (see the comparators below), and the DAC bits and code must settle before phi2 rises at 62.5 ns, each DAC bit with 0.5 pF of unit drivers.
 
 | Corner | Liberty | Setup slack (ns) | Hold slack (ns) |
 |---|---|---|---|
-| slow | sky130_fd_sc_hd__ss_n40C_1v60 | 4.173 | 1.454 |
-| fast | sky130_fd_sc_hd__ff_n40C_1v95 | 4.538 | 0.486 |
+| slow | sky130_fd_sc_hd__ss_n40C_1v60 | 4.073 | 1.454 |
+| fast | sky130_fd_sc_hd__ff_n40C_1v95 | 4.438 | 0.486 |
 
-The worst setup path runs from rotate to the pointer register at the slow corner, within the 4.6 ns between the raw bits' latest arrival and the next rise of phi1. The kit has no view at 125 C, and at 1.60 V its -40 C cells are slower than its 100 C ones.
+The slacks are those of CI run 11. The worst setup path runs from rotate to the pointer register at the slow corner, within the 4.5 ns between the raw bits' latest arrival and the next rise of phi1. The kit has no view at 125 C, and at 1.60 V its -40 C cells are slower than its 100 C ones.
 
 ## Reset
 
@@ -125,78 +125,100 @@ The sign-off does not run the kit's density or antenna rules on the drawn blocks
 
 ## Results
 
-Every figure in this section comes from CI run 6 recorded in the README (`signoff run` on `signoff/ludem.toml`, `signoff/ota1.toml` and `signoff/dac.toml`), unless the text names another run. In the transistor-level benches OTA1 and the DAC were simulated from their extracted layouts and the other blocks from their schematics with estimated wire loads. The model's rows take their parameters from block runs of the same configuration, so their OTA1 and DAC figures come from the extraction too.
+Every figure in this section comes from CI run 11 recorded in the README (`signoff run` on `signoff/ludem.toml`, `signoff/ota1.toml` and `signoff/dac.toml`), unless the text names another run. In the transistor-level benches OTA1 and the DAC were simulated from their extracted layouts and the other blocks from their schematics with estimated wire loads. The model's rows take their parameters from block runs of the same configuration, so their OTA1 and DAC figures come from the extraction too. Every modulator run starts from the reset state.
 
 | Row | Limit | Worst (where) | Source |
 |---|---|---|---|
-| sndr: -3 dBFS tone at bin 61 of 2^15 codes, every noise source on | at least 70 dB | 72.96 dB (ss_hot) | model |
-| sfdr: the same tone, ten mismatch samples | at least 76 dBc | 84.24 dBc (tt sample 3) | model |
-| settling: first integrator to 0.1% after a full-scale DAC step | at most 45 ns | 40.2 ns (ss_hot) | transistors, extracted ota1 and dac |
+| sndr: -3 dBFS tone at bin 61 of 2^15 codes, every noise source on | at least 70 dB | 76.13 dB (tt) | model |
+| sfdr: the same tone, ten mismatch samples | at least 76 dBc | 86.05 dBc (tt sample 2) | model |
+| settling: first integrator to 0.1% after a full-scale DAC step | at most 45 ns | 40.1 ns (ss_hot) | transistors, extracted ota1 and dac |
 | phase_margin: OTA1 differential, integrating phase | at least 60 deg | 89.6 deg (ff_cold) | transistors, extracted ota1 and dac |
-| psrr: VDDA to I1 at 100 kHz, input-referred, ten mismatch samples | at least 55 dB | 66.5 dB (tt sample 5) | transistors, extracted ota1 and dac |
-| dc_accuracy: mean of 64 codes at -0.5, 0 and +0.5 FS | at most 2 %FS | 0.45 %FS (ff_cold, +0.5 FS) | transistors, extracted ota1 and dac |
-| power: VDDA plus VDDD with the tone | at most 2.5 mW | 1.72 mW (tt) | transistors, extracted ota1 and dac |
-| tone_gain: fitted amplitude of a -3 dBFS tone at 62.5 kHz | at most 2 %FS | 0.37 %FS (tt) | transistors, extracted ota1 and dac |
+| psrr: VDDA to I1 at 100 kHz, input-referred, ten mismatch samples | at least 55 dB | 68.5 dB (tt sample 5) | transistors, extracted ota1 and dac |
+| dc_accuracy: mean of 64 codes at -0.5, 0 and +0.5 FS | at most 2 %FS | 0.45 %FS (ff_cold, +-0.5 FS) | transistors, extracted ota1 and dac |
+| power: VDDA plus VDDD with the tone | at most 2.5 mW | 1.135 mW (tt) | transistors, extracted ota1 and dac |
+| tone_gain: fitted amplitude of a -3 dBFS tone at 62.5 kHz | at most 2 %FS | 0.34 %FS (tt) | transistors, extracted ota1 and dac |
 | cm_margin1: OTA1 common mode | at least 60 deg | 88.4 deg (ff_cold) | transistors, extracted ota1 and dac |
-| phase_margin2: OTA2 differential | at least 60 deg | 99.8 deg (ff_cold) | transistors, extracted ota1 and dac |
-| cm_margin2: OTA2 common mode | at least 60 deg | 98.5 deg (ff_cold) | transistors, extracted ota1 and dac |
-| startup: bias within 5% after the supplies ramp | at most 10 us | 1.53 us (ss_cold) | transistors, schematic bias |
-| model_agreement: sinc2-weighted mean code, model against transistors | at most 0.5 %FS | 0.22 %FS (ff_cold, +0.5 FS) | model and transistors |
+| phase_margin2: OTA2 differential | at least 60 deg | 98.9 deg (tt) | transistors, extracted ota1 and dac |
+| cm_margin2: OTA2 common mode | at least 60 deg | 95.4 deg (ff_cold) | transistors, extracted ota1 and dac |
+| startup: bias within 5% after the supplies ramp | at most 10 us | 1.25 us (ss_cold) | transistors, schematic bias |
+| model_agreement: sinc2-weighted mean code, model against transistors | at most 0.5 %FS | 0.19 %FS (ff_cold, +-0.5 FS) | model and transistors |
 | logic_reset: outputs unknown after reset | 0 | 0 | Icarus |
 | logic_bench: use counts, code, contiguous selection, both pointer modes | 0 failures | 0 | Icarus, logic and model |
-| frozen_pointer: SFDR lost with the pointer held, seven units at 0.5% sigma | at least 6 dB | 14.22 dB | model |
+| frozen_pointer: SFDR lost with the pointer held, seven units at 0.5% sigma | at least 6 dB | 14.16 dB | model |
 | flow_routing: detailed-route violations | 0 | 0 | OpenROAD, sky130hd |
-| flow_setup: worst setup slack, slow and fast, 5% derate | at least 0 ns | 4.173 ns (slow) | OpenROAD, sky130hd |
+| flow_setup: worst setup slack, slow and fast, 5% derate | at least 0 ns | 4.073 ns (slow) | OpenROAD, sky130hd |
 | flow_hold: worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.486 ns (fast) | OpenROAD, sky130hd |
-| sndr_stretch (gates nothing) | at least 74 dB | 72.96 dB (ss_hot), missed | model |
-| ripple_spur (gates nothing): 50 mV of VDDA ripple at 100 kHz | at most -80 dBFS | -88.2 dBFS (tt sample 7) | model |
+| sndr_stretch (gates nothing) | at least 74 dB | 76.13 dB (tt), met | model |
+| ripple_spur (gates nothing): 50 mV of VDDA ripple at 100 kHz, above the floor | at most -80 dBFS | -91.86 dBFS (tt sample 2) | model |
+| q_common_mode (project): Q's common mode against VCM | within 5 mV | 2.44 mV (ss_cold) | schematic ota2 and comparators |
+| power_target (project) | at most 1.2 mW | 1.135 mW (tt) | transistors, extracted ota1 and dac |
+| model_replay (project): next codes of 64 one-cycle replays that match | at least 48 | 60 (ff_cold, +-0.5 FS) | model and transistors |
+| model_replay_i1 (project): I1 after each replayed cycle, rms | at most 2 mV | 0.80 mV (ff_cold, -0.5 FS) | model and transistors |
+| model_replay_q (project): settled Q after each replayed cycle, rms | at most 5 mV | 3.16 mV (ss_cold, +0.5 FS) | model and transistors |
 | ota1 phase_margin, OTA1 alone drawn | at least 60 deg | 89.3 deg (ff_cold) | extracted ota1 |
-| dac settling, the DAC alone drawn | at most 45 ns | 39.3 ns (ss_hot) | extracted dac |
+| dac settling, the DAC alone drawn | at most 45 ns | 39.4 ns (ss_hot) | extracted dac |
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| SNDR at -3 dBFS (dB, model) | 75.65 | 72.96 | 76.27 | 75.13 |
-| SFDR at -3 dBFS (dBc, model) | 86.68 | 82.11 | 88.83 | 84.74 |
-| predicted SNDR from the noise budget alone (dB, `.noise` estimate) | 76.7 | 76.4 | 76.9 | 76.9 |
-| model agreement, worst of -0.5, 0, +0.5 FS (%FS) | 0.14 | 0.11 | 0.05 | 0.22 |
+| SNDR at -3 dBFS (dB, model) | 76.13 | 76.57 | 77.11 | 76.67 |
+| SFDR at -3 dBFS (dBc, model) | 86.43 | 87.87 | 87.87 | 87.58 |
+| a1, a2 of the second integrator (clocked block run) | 1.955, 0.981 | 1.921, 0.971 | 1.945, 0.980 | 1.977, 0.989 |
+| Q's leak a cycle, and its step still unsettled when the comparators decide (%) | 0.31, 4.6 | 0.43, 8.7 | 0.30, 6.0 | 0.14, 1.9 |
+| Q's common mode against VCM (mV) | 1.24 | -0.13 | 2.44 | 0.50 |
+| OTA2 DC gain, time constant (ns) | 441, 9.09 | 328, 12.09 | 484, 10.50 | 521, 6.59 |
+| OTA1 in-band noise, thermal sampled / flicker (uVrms, `.noise` estimate) | 17.81 / 13.36 | 19.51 / 13.16 | 15.21 / 13.22 | 16.51 / 12.85 |
+| model agreement, worst of -0.5, 0, +0.5 FS (%FS) | 0.14 | 0.11 | 0.08 | 0.19 |
+| replayed codes that match, worst of the three inputs (of 64) | 61 | 64 | 61 | 60 |
 | DC accuracy, worst of -0.5, 0, +0.5 FS (%FS) | 0.00 | 0.00 | 0.00 | 0.45 |
-| first integrator settling to 0.1% (ns) | 30.6 | 40.2 | 37.7 | 22.9 |
-| OTA1 phase margin, differential / common mode (deg) | 90.6 / 89.0 | 92.5 / 90.6 | 92.6 / 90.2 | 89.6 / 88.4 |
-| OTA2 phase margin, differential / common mode (deg) | 100.3 / 98.8 | 101.2 / 99.5 | 102.4 / 99.3 | 99.8 / 98.5 |
-| bias start-up after the supply ramp (us) | 1.34 | 1.47 | 1.53 | 1.20 |
-| OTA1 phase margin, `signoff/ota1.toml` (deg) | 90.4 | 92.3 | 92.5 | 89.3 |
-| settling, `signoff/dac.toml` (ns) | 30.0 | 39.3 | 37.0 | 22.4 |
+| first integrator settling to 0.1% (ns) | 30.5 | 40.1 | 37.7 | 22.8 |
+| OTA1 phase margin, differential / common mode (deg) | 90.7 / 89.1 | 92.6 / 90.7 | 92.7 / 90.3 | 89.6 / 88.4 |
+| OTA2 phase margin, differential / common mode (deg) | 98.9 / 95.9 | 99.4 / 96.5 | 100.2 / 97.0 | 98.9 / 95.4 |
+| bias start-up after the supply ramp (us) | 1.11 | 1.20 | 1.25 | 1.01 |
+| OTA1 phase margin, `signoff/ota1.toml` (deg) | 90.4 | 92.4 | 92.5 | 89.3 |
+| settling, `signoff/dac.toml` (ns) | 30.0 | 39.4 | 37.0 | 22.5 |
 
-The model's SNDR lies 0.6 to 3.4 dB below the noise budget, because the budget leaves out distortion, incomplete settling and the quantizer gain. The largest loss is at ss_hot, where OTA1 has its lowest gain (289) and swing (0.35 V), OTA2 its slowest time constant (12.4 ns against a 55 ns phase), and the quantizer its gain of about 1.7 (see the comparators below). The model misses the specification's 74 dB stretch row there, and meets it at the other three corners.
+The model's SNDR lies within 0.6 dB of the noise budget of `make noise` at every corner (see Noise), below it at tt and ff_cold and above it at ss_hot and ss_cold, where the block run's OTA1 noise is up to 6% lower than the budget's. The model meets the specification's 74 dB stretch row at every corner. At ss_hot Q is still 8.7% short of its step when the comparators decide, which the model carries. With the second integrator taken from capacitances and a 1 Hz gain and Q 36 to 44 mV below VCM, the model of CI run 6 gave 72.96 dB at ss_hot.
 
-The sfdr and ripple_spur rows are judged on ten mismatch samples at tt, each with its own draw of the fourteen units, the comparator offsets and the supply coupling in the block runs. SFDR ranges from 84.24 to 88.97 dBc and the ripple spur from -96.8 to -88.2 dBFS. A `signoff sim` run of the model bench with ten samples at each of the four corners (outside CI, on the same tree) gave at least 79.35 dBc SFDR (ss_hot sample 1), 72.96 to 76.36 dB SNDR and at most -80.6 dBFS of ripple spur (ss_cold sample 2).
+The sfdr and ripple_spur rows are judged on ten mismatch samples at tt, each with its own draw of the fourteen units, the comparator offsets, Q's common mode and the supply coupling in the block runs. SFDR ranges from 86.05 to 89.10 dBc. The ripple spur is the power in the ripple's bins less that of a ripple-free record with the same seed and stimulus. Where the spur does not stand above that floor, as in every run of CI run 11, the larger of the two records is printed as a bound, so the row's -97.33 to -91.86 dBFS says that the spur lies below the quantization floor there. Under mismatch Q's common mode is not held by a row: in the same ten samples it lay between -0.69 and +6.81 mV of VCM, because it follows the mismatch between OTA2 and its replica, and samples 1 and 4 exceed the 5 mV of the q_common_mode row. A larger replica would narrow that spread.
 
-The plots below are drawn by `benches/plot_model.py` (`make plots`) from the tt block runs of CI run 6, with every noise source on and the generator's seed at 1, as in the sndr row. SNDR grows with the input to 75.65 dB at -3 dBFS and 77.1 dB at -1 dBFS, so the loop has not overloaded there.
+The plots below are drawn by `benches/plot_model.py` (`make plots`) from the tt block runs of CI run 6, with every noise source on and the generator's seed at 1, as in the sndr row of that run. SNDR grew with the input to 75.65 dB at -3 dBFS and 77.1 dB at -1 dBFS, so the loop had not overloaded there. They show the first stage's design and have not been redrawn for the repaired one.
 
 ![model spectrum at tt](model_spectrum.png)
 
 ![model SNDR against input level](model_levels.png)
 
-`make overload` runs the model bench's block runs at the four corners and then, at each, DC inputs of 0.1 to 0.9 FS of both signs for 2000 cycles and bursts of +1.5 and -1.5 FS for 64 cycles. A DC input counts as stable when the mean code tracks it within 0.5% FS and I1 stays inside OTA1's swing. After a burst the loop counts as back in regulation once I1 and Q stay within 1.2 times their largest magnitudes over the stable DC inputs and every mean of 16 codes lies within 1/7 FS of the input. Every corner was stable to 0.9 FS, and regulation returned within 4 cycles at tt, ss_hot and ss_cold and within 5 at ff_cold (model, on the tree of CI run 6).
+`make overload` runs the model bench's block runs at the four corners and then, at each, DC inputs of 0.1 to 0.9 FS of both signs for 2000 cycles and bursts of +1.5 and -1.5 FS for 64 cycles. A DC input counts as stable when the mean code tracks it within 0.5% FS and I1 stays inside OTA1's swing. After a burst the loop counts as back in regulation once I1 and Q stay within 1.2 times their largest magnitudes over the stable DC inputs and every mean of 16 codes lies within 1/7 FS of the input. Every corner was stable to 0.9 FS, and regulation returned within 4 cycles at tt, ss_hot and ss_cold and within 5 at ff_cold (model, on the tree of CI run 6, before the repairs; not rerun).
 
-The agreement row replays each transistor-level DC run in the model. The model starts at cycle 16 from the transistor run's I1 and Q at the end of the previous phi2, with the DWA pointer replayed by forcing the raw bits of cycles 0 to 16 to the thermometer of the recorded codes. Its unit capacitances, thresholds and OTA gains come from block runs in the same run folder, while settling, noise and supply coupling are ideal. Both records are compared on a triangular (sinc2) weighted mean of the same 64 codes (cycles 16 to 79). At 0 FS the two weighted means are equal at every corner.
+The agreement row replays each transistor-level DC run in the model. The model starts at cycle 16 from the transistor run's I1 and settled Q at the end of the previous cycle, with the DWA pointer replayed by forcing the raw bits of cycles 0 to 16 to the thermometer of the recorded codes. Its unit capacitances, thresholds and OTA gains come from block runs in the same run folder, while settling, noise and supply coupling are ideal. Both records are compared on a triangular (sinc2) weighted mean of the same 64 codes (cycles 16 to 79).
 
-At tt the -3 dBFS tone at 62.5 kHz is fitted within 0.37 %FS of its input amplitude, and the supply power is 1.72 mW (limit 2.5 mW). Part of the fitted gain is the signal transfer function itself, 2z^-1 - z^-2, which is 0.24% high at that frequency. The tone deck steps at 2 ns like the DC runs. Two `signoff sim` runs of the deck at tt on one earlier state of the circuit (before OTA2's cascode gate was returned to its first level), one at 0.2 ns and one at 2 ns, gave 0.357 and 0.359 %FS and 1.807 mW in both, so neither row needs the finer step.
+The sinc2 mean of any stable second-order loop equals its input to O(1/N^2), so the agreement row cannot tell a wrong model from a right one. The replay rows can. In each of the 64 cycles the model that the sndr row uses (noise off, every block run of the same command) starts from the transistors' raw bits, I1 and settled Q of the cycle before, and its next code, I1 and Q are compared with the transistors'. `tests/test_replay_cases.py` applies four wrong models to two recorded runs of the repaired circuit (`tests/cases/record_replay.py`, ss_hot at +0.5 FS and tt at 0 FS), and every case but one fails the replay limits:
 
-The rejection from VDDA to the first integrator at 100 kHz, referred to the input, is 72.1, 85.0, 69.4, 80.3, 66.5, 72.1, 66.6, 89.5, 70.2, 87.1 dB in the ten mismatch samples at tt (limit 55 dB, design target 65 dB). The curves below are AC sweeps from the same runs (samples 5, 1 and 9, the worst, a middle and the best), with the gain from the references measured in each.
+| Replayed model | ss_hot, +0.5 FS: codes, I1, Q (mV rms) | tt, 0 FS: codes, I1, Q (mV rms) |
+|---|---|---|
+| as built | 64, 0.50, 2.51 | 64, 0.22, 1.12 |
+| one unit 1.5 times too large | 45, 25.6, 45.1 | 38, 29.7, 55.4 |
+| every threshold doubled | 2, 0.50, 2.51 | 64, 0.22, 1.12 (listed miss) |
+| Cs2 doubled | 50, 0.50, 32.5 | 64, 0.22, 38.2 |
+| c1 halved | 45, 29.2, 49.6 | 63, 29.5, 54.4 |
+
+At 0 FS the loop toggles between codes 3 and 4 on the middle threshold, which sits near 0 V, so doubling every threshold changes no decision there. That case stays in the tests as an expected failure.
+
+At tt the -3 dBFS tone at 62.5 kHz is fitted within 0.34 %FS of its input amplitude, and the supply power is 1.135 mW (limit 2.5 mW, design target 1.2 mW), against 1.72 mW before OTA2 was halved and the comparator filters lightened. Part of the fitted gain is the signal transfer function itself, 2z^-1 - z^-2, which is 0.24% high at that frequency. The tone deck steps at 2 ns like the DC runs. Two `signoff sim` runs of the deck at tt on one earlier state of the circuit (before OTA2's cascode gate was returned to its first level), one at 0.2 ns and one at 2 ns, gave 0.357 and 0.359 %FS and 1.807 mW in both, so neither row needs the finer step.
+
+The rejection from VDDA to the first integrator at 100 kHz, referred to the input, is 70.9, 78.4, 92.5, 82.6, 68.5, 77.1, 74.3, 76.9, 85.3, 76.8 dB in the ten mismatch samples at tt (limit 55 dB, design target 65 dB). Without mismatch it is 109.94 dB with OTA1 and the DAC extracted and 119.07 dB from the schematics (`signoff sim signoff/ludem.toml psrr --corner tt --samples 0`, with and without `--schematic`, on the submitted tree). The curves below are AC sweeps of CI run 6 (samples 5, 1 and 9, the worst, a middle and the best, before OTA1's quad was redrawn), with the gain from the references measured in each.
 
 ![psrr against frequency](psrr.png)
 
 ![dc transfer](dc_transfer.png)
 
-The DC transfer plot adds six inputs at tt from `make transfer` (the same bench on the tree of CI run 6, outside CI) to the twelve runs of the dc_accuracy row. At -0.9, -0.75, -0.25, 0.25, 0.75 and 0.9 FS the mean of 64 codes lies 0.18, 0.45, 0, 0, 0 and 1.07 %FS from the input, and the model agrees within 0.22, 0.22, 0.05, 0.08, 0.22 and 0.24 %FS.
+The DC transfer plot shows the twelve runs of CI run 6 and six inputs at tt from `make transfer` (the same bench on the tree of CI run 6, outside CI), before the repairs to the twelve runs of the dc_accuracy row. At -0.9, -0.75, -0.25, 0.25, 0.75 and 0.9 FS the mean of 64 codes lay 0.18, 0.45, 0, 0, 0 and 1.07 %FS from the input, and the model agreed within 0.22, 0.22, 0.05, 0.08, 0.22 and 0.24 %FS.
 
 | Drawn block | Size (um) | Area (um2) | MOSFETs extracted (schematic) | Wiring capacitance (fF) |
 |---|---|---|---|---|
-| ota1 | 52.8 x 163.8 | 8647.8 | 56 (27) | 603.5 |
-| dac | 251.2 x 51.9 | 13047 | 148 (148) | 1109 |
+| ota1 | 52.68 x 154.4 | 8133.5 | 60 (27) | 608.2 |
+| dac | 251.8 x 51.94 | 13078.5 | 148 (148) | 1130.7 |
 
-The extracted OTA1 holds one device for each finger and each tied-off dummy, which the simulation carries and LVS merges or drops. Area and wiring capacitance are the figures of the same CI run, and the device counts come from its extracted netlists.
+The extracted OTA1 holds one device for each finger and each tied-off dummy, which the simulation carries and LVS merges or drops. Areas are those of CI run 11. Wiring capacitance and device counts come from `signoff extract` of each block on the submitted layouts.
 
 ## Noise
 
@@ -213,7 +235,7 @@ ngspice has no periodic noise analysis, so every figure in this section is an es
 | total | 58.8 | 60.7 | 57.3 | 57.4 |
 | predicted SNDR at -3 dBFS (dB) | 76.7 | 76.4 | 76.9 | 76.9 |
 
-The prediction leaves out distortion, incomplete settling and the quantizer gain, which the model carries (see Results). It cleared the specification's 74 dB stretch row at every corner, so OTA1 was drawn with its folding sources at their first size. The model draws the same OTA1 terms, so its SNDR rests on these estimates too.
+The prediction leaves out distortion, incomplete settling and the quantizer gain, which the model carries (see Results). It cleared the specification's 74 dB stretch row at every corner, so OTA1 was drawn with its folding sources at their first size. The table comes from `make noise` on the tree of CI run 6. The model no longer takes it: the `model` bench runs the same `.noise` of OTA1 as a block run at every corner and sample, and its figures for CI run 11 are in the corner table of Results.
 
 ## Offset before trim
 
@@ -244,19 +266,18 @@ The on-resistance of the transmission gates, the worst over each gate's signal r
 
 ## Comparators and OTA2
 
-OTA2 settles to about 2% at the end of phi2 at ss_hot (loop2 unity-gain frequency 10.9 MHz in an earlier schematic run), against a 1% target, because the seven comparator input filters load each of its outputs with about 2.1 pF.
+OTA2 runs at 100 uA of tail current and loads each output with seven comparator input filters of 0.1 pF. Its time constant in the integrating phase is 9.1 ns at tt and 12.1 ns at ss_hot, and Q is 4.6% (tt) to 8.7% (ss_hot) short of its step when the comparators decide (the `model` bench's OTA2 and clocked int2_net block runs in CI run 11). Q goes on settling through phi1, and the model decides on Q as the comparators read it.
 
-The comparator bench (`make comparator`, 30 fixed-seed mismatch samples at tt, schematic) finds each threshold by a binary search over decisions. The offset sigma is 4.7 mV for the outer comparator (threshold +342.9 mV) and 3.1 mV for the middle one, against 5 mV. The outer threshold also sits 14.7 mV high on average with a 1 kOhm source, and 17.1 mV high at ss_cold without mismatch. This offset depends on the source resistance (21.3 mV from 1 Ohm, 1.1 mV from 8.2 kOhm), because the kick-back settles differently on the signal and reference sides, so OTA2's output impedance sets it in the modulator. It lowers the gain of the outer quantizer levels and eats part of the overload margin.
+The comparator bench (`make comparator`, 30 fixed-seed mismatch samples at tt, schematic, on the submitted comparator and ladder cells) finds each threshold by a binary search over decisions. The outer comparator's offset has a mean of -3.7 mV and a sigma of 3.8 mV (range -9.6 to 3.9 mV), and the middle one's a sigma of 2.5 mV, against 5 mV. Before each ladder tap was given the same source resistance as the signal inputs, the outer threshold sat 14.7 mV high on average and 30.1 mV high at ss_cold with low passives, because the kick-back of a decision settled at different rates on the signal side (OTA2's outputs) and the reference side (the ladder taps).
 
 `make decision` runs the seven comparators on the ladder behind the `clocks` cell at each corner (schematic) and times the raw bits from the fall of phi2e at the pin, with Q 1 mV above the middle threshold. The middle comparator then decides with 1 mV of overdrive, and the three below it with 115 to 344 mV.
 
 | Decision after phi2e falls (ns) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| middle comparator, 1 mV overdrive | 1.71 | 2.37 | 2.89 | 1.22 |
-| earliest of the others | 1.32 | 1.89 | 1.94 | 0.93 |
+| middle comparator, 1 mV overdrive | 1.67 | 2.35 | 2.98 | 1.17 |
 
-The logic's flow takes the slowest (2.9 ns) as the latest arrival of the raw bits and the fastest (0.9 ns) as the earliest.
+The earliest decision of any comparator at any corner is 0.91 ns. The logic's flow takes the slowest, rounded outward to 3.0 ns, as the latest arrival of the raw bits and 0.9 ns as the earliest. These are `make decision` runs on the submitted comparator, ladder and clocks cells.
 
-The threshold block run of the `model` bench finds all seven thresholds at once, with Q's common mode from the OTA2 block run and each input driven through OTA2's closed-loop output resistance (3.5 kOhm at tt). Q settles 36 to 44 mV below VCM at every corner, because of OTA2's switched-capacitor CMFB. The signal pairs of the comparators then run at a lower overdrive than their reference pairs, so every threshold but the middle one sits about 16% wide at tt (405.5 mV for the outer ones against 342.9 mV), and the quantizer gain is about 1.7 instead of 2. At VCM the same block run puts the outer thresholds within 5% of nominal at every corner. The model carries both, and every row holds with them.
+The threshold block run of the `model` bench finds all seven thresholds at once, with Q's common mode from the clocked OTA2 block run and each signal input driven through OTA2's closed-loop output resistance. With Q centred on VCM the outer thresholds sit 351.0 to 360.5 mV from the middle one at the four corners (342.9 mV nominal) and the next ones 235.2 to 244.2 mV (228.6 mV nominal), so the quantizer gain is close to 2. In the first stage, with Q 36 to 44 mV below VCM, the outer thresholds sat at 405.5 mV at tt and the quantizer gain was about 1.7.
 
 The crossings of the specified ranges (slow and cold with low passives, fast and hot at low supply, fast with high passives, and each supply low against the other high) are recorded in `doc/crossings.md`. Every row with a limit holds there too.
