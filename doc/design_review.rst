@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the specification, the plan and the locked limits. They worked concrete cases through it by hand and reported only faults that they could show. A second reading of the plan later added three cases (rows 11 to 13), and the first transistor-level cut and the review of its landing added rows 14 to 21. Each row gives the failing case, its severity, the fix and the test or run that covers it. The real-number model and the logic's flow, built last, added row 22. A review of the signed-off design, which read the netlists, the layouts with their extraction and the model and reran parts of them, gave row 22 its fix and added rows 23 to 35.
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the specification, the plan and the locked limits. They worked concrete cases through it by hand and reported only faults that they could show. A second reading of the plan later added three cases (rows 11 to 13), and the first transistor-level cut and the review of its landing added rows 14 to 21. Each row gives the failing case, its severity, the fix and the test or run that covers it. The real-number model and the logic's flow, built last, added row 22. A review of the signed-off design, which read the netlists, the layouts with their extraction and the model and reran parts of them, gave row 22 its fix and added rows 23 to 36.
 
 .. list-table::
    :header-rows: 1
@@ -121,17 +121,17 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - OTA2's PMOS sources sat in triode at every corner (Vds - Vdsat of -46 to -79 mV in phi2), because vbpc2 was only 0.75 V below VDDA. The CMFB pulled the folding-source gates 35 to 39 mV below vbn, so Q's common mode settled that far below VCM (0.856 V at ss_hot), every threshold but the middle one sat about 16% wide and OTA2's gain was 83.5 at ss_hot.
      - serious
      - OTA2 makes its own PMOS and NMOS cascode gates, with every device at least 106 mV in saturation at ss_hot, and takes its CMFB reference from a 1/8-scale replica half-cell in place of vbn. A 1/16-scale replica fell below the kit's 7 um model bin and left Q 55 mV low.
-     - Project row ``q_common_mode`` (Q within 5 mV of VCM in the clocked OTA2 block run of the ``model`` bench, every corner) and the ``sndr`` row at ss_hot.
+     - Project row ``q_common_mode`` (Q within 5 mV of VCM in the clocked OTA2 block run of the ``model`` bench, every corner): -0.13 to 2.44 mV in CI run 11, where the ``sndr`` row gave 76.57 dB at ss_hot.
    * - 23
      - The model derived the second integrator's a1 and a2 from capacitances and a 1 Hz gain (0.906 and 1.861 at ss_hot), while one-cycle fits of the transistor records gave about 1.03 and 1.79, so the worst-corner SNDR rested on a modelling error.
      - serious
      - A clocked block run of int2_net with OTA2 and the seven comparators on their ladder, driven by OTA1's own step response, fits a1, a2 and Q's leak on Q at the end of phi1 and the share of each step still unsettled when the comparators decide. The model keeps the settled Q and decides on the read value. Fitting on the read value alone mixed the two and missed Q by 6.6 mV rms in a replay.
-     - ``sndr`` row, and the project rows ``model_replay``, ``model_replay_i1`` and ``model_replay_q``. The fit has its own tests (known answer, a factor of 2, a swapped sign, a late cycle, short and garbled records).
+     - ``sndr`` row (76.13 to 77.11 dB in CI run 11, with a1 = 1.921 to 1.977 and a2 = 0.971 to 0.989), and the project rows ``model_replay``, ``model_replay_i1`` and ``model_replay_q``. The fit has its own tests (known answer, a factor of 2, a swapped sign, a late cycle, short and garbled records).
    * - 24
      - model_agreement compares sinc2-weighted means, which equal the input to O(1/N^2) for any stable second-order loop, so a model with one unit 1.5 times too large, every threshold doubled, Cs2 doubled or c1 halved stays within 0.14 %FS of the transistors.
      - serious
      - Every ``modulator_dc`` run also replays each of its 64 cycles in the model that the ``sndr`` row uses (noise off, every block run of the same command), started from the transistors' raw bits, I1 and settled Q of the cycle before, and compares the next code, I1 and Q.
-     - Project rows ``model_replay`` (at least 48 of 64 codes), ``model_replay_i1`` (at most 2 mV rms) and ``model_replay_q`` (at most 5 mV rms). ``tests/test_replay_cases.py`` applies the four perturbations to two recorded runs and each must fail those limits. Doubling every threshold changes no decision at 0 FS, where only the middle threshold decides, so that case stays as a listed miss.
+     - Project rows ``model_replay`` (at least 48 of 64 codes), ``model_replay_i1`` (at most 2 mV rms) and ``model_replay_q`` (at most 5 mV rms): at worst 60 codes, 0.80 mV and 3.16 mV in CI run 11. ``tests/test_replay_cases.py`` applies the four perturbations to two recorded runs and each must fail those limits. Doubling every threshold changes no decision at 0 FS, where only the middle threshold decides, so that case stays as a listed miss.
    * - 25
      - OTA1's noise in the model was a typed table equal to ``make noise``, and CI ran no noise bench, so a change to OTA1 never reached the ``sndr`` row.
      - serious
@@ -141,12 +141,12 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The top level held an ``.ic`` line and the modulator rig gave each CMFB control node a 1 GOhm path, so no bench showed that the product starts by itself. From 0 V supplies with neither, the loop regulated only after 28 to 33 cycles. Tying the control nodes alone would leave the outputs free to rail and the sense capacitors about 0.5 V in error.
      - serious
      - While rst_n is low, the ``reset`` cell holds each OTA's outputs at VCM, its summing nodes at VREFN and its CMFB control node at its reference, and the clocks cell stops phi2 and phi2e, so no DAC charge reaches a held node and reset ends at a rise of phi1. The ``.ic`` and the start paths are gone, and every modulator run's operating point is the reset state.
-     - ``dc_accuracy``, ``tone_gain`` and the model rows of ``modulator_dc``, all started from the reset state. ``make powerup`` starts the whole modulator from 0 V supplies at the four corners.
+     - ``dc_accuracy``, ``tone_gain`` and the model rows of ``modulator_dc``, all started from the reset state (0.45 %FS at worst in CI run 11). ``make powerup`` starts the whole modulator from 0 V supplies at the four corners: the loop regulated 3 to 11 cycles after the release of reset and the mean of 64 codes lay within 0.45 %FS of 0.5 FS.
    * - 27
      - OTA1's input quad was not point-symmetric (inp 29.30 fF against inn 26.18 fF extracted), so PSRR at tt without mismatch was 81.6 dB extracted against 119.1 dB from the schematics.
      - serious
      - The lower input row is the upper one turned through 180 degrees with its buses and ties, two m4 tracks join the gates and leave side by side, and every other row is mirrored with the sides exchanged.
-     - ``tests/test_layout.py`` extracts OTA1 and holds inp and inn within 0.3 fF and outp and outn within 1 fF (27.47 and 27.45 fF, 41.54 and 41.70 fF). PSRR at tt without mismatch is recorded in the datasheet.
+     - ``tests/test_layout.py`` extracts OTA1 and holds inp and inn within 0.3 fF and outp and outn within 1 fF (27.47 and 27.45 fF, 41.54 and 41.70 fF). PSRR at tt without mismatch is 109.94 dB extracted (119.07 dB on the schematics).
    * - 28
      - The DAC's summing pads reached OTA1 only across clock wires, and no netlist carried a wire load on sum1p and sum1n.
      - serious
@@ -161,7 +161,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - OTA2 drew 535 uA of the 1.72 mW at tt to drive the comparators' 0.3 pF input filters.
      - minor
      - OTA2 at 100 uA of tail current with every current source halved and the input pair kept, and comparator input filters of 12 kOhm and 0.1 pF, kept after 30 mismatch samples at tt (outer offset sigma 3.8 mV). The bias branches were left as they are.
-     - ``power`` row and the project row ``power_target`` (at most 1.2 mW at tt).
+     - ``power`` row and the project row ``power_target`` (at most 1.2 mW at tt): 1.135 mW in CI run 11.
    * - 31
      - The ripple spur figure was partly the quantization floor: with the coupling set to zero the same bins read -94.9 to -96.3 dBFS.
      - minor
@@ -186,4 +186,9 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The repairs add a clocked block run to every model run and every block run to every DC run, on top of CI runs that already took 153 to 195 core-minutes.
      - serious
      - The clocked int2_net run is OTA2, int2_net and the comparators for 30 cycles, not the modulator, and the 64 replays run in one Icarus call. OTA2 at half current and lighter filters cost nothing in CPU.
-     - The CPU of the whole ``.ci/run``, recorded in the README with the CPU of each new bench part.
+     - The CPU of the whole ``.ci/run``, recorded in the README with the CPU of each new bench part: 113.4 core-minutes and 19 min 36 s for CI run 11.
+   * - 36
+     - Q's common mode is held within 5 mV of VCM at the corners, but it follows the mismatch between OTA2 and its 1/8-scale replica. In the ten tt samples of CI run 11 it lay between -0.69 and +6.81 mV, so two samples leave the comparators' 5 mV budget.
+     - minor
+     - None yet. A replica of larger area (its PMOS source sets most of the spread) would narrow it at some power. The outer thresholds, which the model takes from each sample's block runs, moved with it and every sample kept its SFDR above 86 dBc.
+     - Printed by the ``model`` bench in every sample as ``q_cm_error_mv``. The project row ``q_common_mode`` holds the corners only.
