@@ -63,10 +63,11 @@ The datasheet gives every row at each corner, the model and its parameters, the 
 
 ## Cost
 
-Every figure above comes from CI run 11 below. Each run is `.ci/run` on a clean clone with an empty HOME on this 8-core machine, with `shared` beside the clone and `CI=true`, timed by `/usr/bin/time -v` (CPU is user plus sys). Runs 1 to 8 were made on the trees before the repairs of the second stage (OTA2 at full current with 0.3 pF comparator filters, an initial condition at the top level), and their records stay in the history of this file.
+Every figure above comes from CI run 11 below. Each run is `.ci/run` on a clean clone with an empty HOME on this 8-core machine, with `shared` beside the clone and `CI=true`, timed by `/usr/bin/time -v` (CPU is user plus sys). Runs 1 to 8 were made on the trees before the repairs of the second stage (OTA2 at full current with 0.3 pF comparator filters, an initial condition at the top level). Runs 6 and 8 are kept below, and the others stay in the history of this file.
 
 | Run | Tree | Wall time | CPU (core-minutes) | Cost of one modulator cycle (s of one core) |
 |---|---|---|---|---|
+| 6 | the first stage, whose figures the datasheet quotes where it compares | 28 min 20 s | 163.7 | tt 5.9 to 6.0, ss_hot 5.2 to 5.5, ss_cold 5.7 to 6.1, ff_cold 6.1 to 6.5 |
 | 8 | the signed-off first stage | 30 min 39 s | 153.3 | tt 4.9 to 5.4, ss_hot 4.6 to 4.9, ss_cold 5.1 to 6.0, ff_cold 6.0 to 6.6 |
 | 9 | the repairs, before Q's common mode was read as a plain mean; failed at ff_cold (no settled level) and stopped after `signoff/ludem.toml` | 15 min 17 s | 89.9 | |
 | 10 | Q's common mode read over the whole clocked run; failed in two tt mismatch samples of the model bench and stopped after `signoff/ludem.toml` | 17 min 18 s | 96.6 | |

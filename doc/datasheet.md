@@ -181,7 +181,7 @@ The model's SNDR lies within 0.6 dB of the noise budget of `make noise` at every
 
 The sfdr and ripple_spur rows are judged on ten mismatch samples at tt, each with its own draw of the fourteen units, the comparator offsets, Q's common mode and the supply coupling in the block runs. SFDR ranges from 86.05 to 89.10 dBc. The ripple spur is the power in the ripple's bins less that of a ripple-free record with the same seed and stimulus. Where the spur does not stand above that floor, as in every run of CI run 11, the larger of the two records is printed as a bound, so the row's -97.33 to -91.86 dBFS says that the spur lies below the quantization floor there. Under mismatch Q's common mode is not held by a row: in the same ten samples it lay between -0.69 and +6.81 mV of VCM, because it follows the mismatch between OTA2 and its replica, and samples 1 and 4 exceed the 5 mV of the q_common_mode row. A larger replica would narrow that spread.
 
-The plots below are drawn by `benches/plot_model.py` (`make plots`) from the tt block runs of CI run 6, with every noise source on and the generator's seed at 1, as in the sndr row of that run. SNDR grew with the input to 75.65 dB at -3 dBFS and 77.1 dB at -1 dBFS, so the loop had not overloaded there. They show the first stage's design and have not been redrawn for the repaired one.
+The plots below are drawn by `benches/plot_model.py` (`make plots`) from the tt block runs of CI run 11, with every noise source on and the generator's seed at 1, as in the sndr row. SNDR grows with the input to 76.13 dB at -3 dBFS, 77.35 dB at -2 dBFS and 77.82 dB at -1 dBFS, so the loop has not overloaded there.
 
 ![model spectrum at tt](model_spectrum.png)
 
@@ -205,13 +205,13 @@ At 0 FS the loop toggles between codes 3 and 4 on the middle threshold, which si
 
 At tt the -3 dBFS tone at 62.5 kHz is fitted within 0.34 %FS of its input amplitude, and the supply power is 1.135 mW (limit 2.5 mW, design target 1.2 mW), against 1.72 mW before OTA2 was halved and the comparator filters lightened. Part of the fitted gain is the signal transfer function itself, 2z^-1 - z^-2, which is 0.24% high at that frequency. The tone deck steps at 2 ns like the DC runs. Two `signoff sim` runs of the deck at tt on one earlier state of the circuit (before OTA2's cascode gate was returned to its first level), one at 0.2 ns and one at 2 ns, gave 0.357 and 0.359 %FS and 1.807 mW in both, so neither row needs the finer step.
 
-The rejection from VDDA to the first integrator at 100 kHz, referred to the input, is 70.9, 78.4, 92.5, 82.6, 68.5, 77.1, 74.3, 76.9, 85.3, 76.8 dB in the ten mismatch samples at tt (limit 55 dB, design target 65 dB). Without mismatch it is 109.94 dB with OTA1 and the DAC extracted and 119.07 dB from the schematics (`signoff sim signoff/ludem.toml psrr --corner tt --samples 0`, with and without `--schematic`, on the submitted tree). The curves below are AC sweeps of CI run 6 (samples 5, 1 and 9, the worst, a middle and the best, before OTA1's quad was redrawn), with the gain from the references measured in each.
+The rejection from VDDA to the first integrator at 100 kHz, referred to the input, is 70.9, 78.4, 92.5, 82.6, 68.5, 77.1, 74.3, 76.9, 85.3, 76.8 dB in the ten mismatch samples at tt (limit 55 dB, design target 65 dB). Without mismatch it is 109.94 dB with OTA1 and the DAC extracted and 119.07 dB from the schematics (`signoff sim signoff/ludem.toml psrr --corner tt --samples 0`, with and without `--schematic`, on the submitted tree). The curves below are AC sweeps of CI run 11 (samples 5, 1 and 9, at 68.5, 70.9 and 85.3 dB), with the gain from the references measured in each.
 
 ![psrr against frequency](psrr.png)
 
 ![dc transfer](dc_transfer.png)
 
-The DC transfer plot shows the twelve runs of CI run 6 and six inputs at tt from `make transfer` (the same bench on the tree of CI run 6, outside CI), before the repairs to the twelve runs of the dc_accuracy row. At -0.9, -0.75, -0.25, 0.25, 0.75 and 0.9 FS the mean of 64 codes lay 0.18, 0.45, 0, 0, 0 and 1.07 %FS from the input, and the model agreed within 0.22, 0.22, 0.05, 0.08, 0.22 and 0.24 %FS.
+The DC transfer plot adds six inputs at tt from `make transfer` (the same bench on the submitted tree, outside CI) to the twelve runs of the dc_accuracy row in CI run 11. At -0.9, -0.75, -0.25, 0.25, 0.75 and 0.9 FS the mean of 64 codes lies 0.27, 0, 0.45, 0.45, 0 and 0.27 %FS from the input, the model agrees within 0.16, 0.19, 0.08, 0.05, 0.19 and 0.19 %FS, and the replay matches 60 to 63 of 64 codes.
 
 | Drawn block | Size (um) | Area (um2) | MOSFETs extracted (schematic) | Wiring capacitance (fF) |
 |---|---|---|---|---|
