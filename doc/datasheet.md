@@ -177,7 +177,7 @@ Every figure in this section comes from CI run 11 recorded in the README (`signo
 | OTA1 phase margin, `signoff/ota1.toml` (deg) | 90.4 | 92.4 | 92.5 | 89.3 |
 | settling, `signoff/dac.toml` (ns) | 30.0 | 39.4 | 37.0 | 22.5 |
 
-The model's SNDR lies within 0.6 dB of the noise budget of `make noise` at every corner (see Noise), below it at tt and ff_cold and above it at ss_hot and ss_cold, where the block run's OTA1 noise is up to 6% lower than the budget's. The model meets the specification's 74 dB stretch row at every corner. At ss_hot Q is still 8.7% short of its step when the comparators decide, which the model carries. With the second integrator taken from capacitances and a 1 Hz gain and Q 36 to 44 mV below VCM, the model of CI run 6 gave 72.96 dB at ss_hot.
+The model's SNDR lies within 0.6 dB of the noise budget of `make noise` at every corner (see Noise), below it at tt and ff_cold and above it at ss_hot and ss_cold, where the block run's OTA1 noise is up to 6% lower than that of `make noise`, whose testbench differs from the block run's. The model meets the specification's 74 dB stretch row at every corner. At ss_hot Q is still 8.7% short of its step when the comparators decide, which the model carries. With the second integrator taken from capacitances and a 1 Hz gain and Q 36 to 44 mV below VCM, the model of CI run 6 gave 72.96 dB at ss_hot.
 
 The sfdr and ripple_spur rows are judged on ten mismatch samples at tt, each with its own draw of the fourteen units, the comparator offsets, Q's common mode and the supply coupling in the block runs. SFDR ranges from 86.05 to 89.10 dBc. The ripple spur is the power in the ripple's bins less that of a ripple-free record with the same seed and stimulus. Where the spur does not stand above that floor, as in every run of CI run 11, the larger of the two records is printed as a bound, so the row's -97.33 to -91.86 dBFS says that the spur lies below the quantization floor there. Under mismatch Q's common mode is not held by a row: in the same ten samples it lay between -0.69 and +6.81 mV of VCM, because it follows the mismatch between OTA2 and its replica, and samples 1 and 4 exceed the 5 mV of the q_common_mode row. A larger replica would narrow that spread.
 
@@ -187,7 +187,7 @@ The plots below are drawn by `benches/plot_model.py` (`make plots`) from the tt 
 
 ![model SNDR against input level](model_levels.png)
 
-`make overload` runs the model bench's block runs at the four corners and then, at each, DC inputs of 0.1 to 0.9 FS of both signs for 2000 cycles and bursts of +1.5 and -1.5 FS for 64 cycles. A DC input counts as stable when the mean code tracks it within 0.5% FS and I1 stays inside OTA1's swing. After a burst the loop counts as back in regulation once I1 and Q stay within 1.2 times their largest magnitudes over the stable DC inputs and every mean of 16 codes lies within 1/7 FS of the input. Every corner was stable to 0.9 FS, and regulation returned within 4 cycles at tt, ss_hot and ss_cold and within 5 at ff_cold (model, on the tree of CI run 6, before the repairs; not rerun).
+`make overload` runs the model bench's block runs at the four corners and then, at each, DC inputs of 0.1 to 0.9 FS of both signs for 2000 cycles and bursts of +1.5 and -1.5 FS for 64 cycles. A DC input counts as stable when the mean code tracks it within 0.5% FS and I1 stays inside OTA1's swing. After a burst the loop counts as back in regulation once I1 and Q stay within 1.2 times their largest magnitudes over the stable DC inputs and every mean of 16 codes lies within 1/7 FS of the input. Every corner was stable to 0.9 FS, and regulation returned within 4 cycles at tt, ss_cold and ff_cold and within 3 at ss_hot (model, `make overload` on the submitted tree).
 
 The agreement row replays each transistor-level DC run in the model. The model starts at cycle 16 from the transistor run's I1 and settled Q at the end of the previous cycle, with the DWA pointer replayed by forcing the raw bits of cycles 0 to 16 to the thermometer of the recorded codes. Its unit capacitances, thresholds and OTA gains come from block runs in the same run folder, while settling, noise and supply coupling are ideal. Both records are compared on a triangular (sinc2) weighted mean of the same 64 codes (cycles 16 to 79).
 
@@ -229,13 +229,13 @@ ngspice has no periodic noise analysis, so every figure in this section is an es
 | quantization | 50.3 | 50.3 | 50.3 | 50.3 |
 | kT/C of the DAC units | 19.2 | 22.2 | 17.0 | 17.0 |
 | kT/C of Cs2 | 7.3 | 8.4 | 6.4 | 6.4 |
-| OTA1 thermal, sampled | 18.1 | 20.6 | 15.7 | 16.4 |
-| OTA1 flicker | 13.4 | 13.2 | 13.2 | 12.8 |
-| ladder | 0.3 | 0.3 | 0.2 | 0.2 |
-| total | 58.8 | 60.7 | 57.3 | 57.4 |
+| OTA1 thermal, sampled | 18.2 | 20.7 | 15.8 | 16.5 |
+| OTA1 flicker | 13.4 | 13.2 | 13.2 | 12.9 |
+| ladder | 0.4 | 0.5 | 0.4 | 0.4 |
+| total | 58.8 | 60.8 | 57.3 | 57.4 |
 | predicted SNDR at -3 dBFS (dB) | 76.7 | 76.4 | 76.9 | 76.9 |
 
-The prediction leaves out distortion, incomplete settling and the quantizer gain, which the model carries (see Results). It cleared the specification's 74 dB stretch row at every corner, so OTA1 was drawn with its folding sources at their first size. The table comes from `make noise` on the tree of CI run 6. The model no longer takes it: the `model` bench runs the same `.noise` of OTA1 as a block run at every corner and sample, and its figures for CI run 11 are in the corner table of Results.
+The prediction leaves out distortion, incomplete settling and the quantizer gain, which the model carries (see Results). It cleared the specification's 74 dB stretch row at every corner, so OTA1 was drawn with its folding sources at their first size. The table comes from `make noise` on the submitted tree. The model no longer takes it: the `model` bench runs the same `.noise` of OTA1 as a block run at every corner and sample, and its figures for CI run 11 are in the corner table of Results.
 
 ## Offset before trim
 
