@@ -127,5 +127,5 @@ Required tools, all on the design machine: `signoff` (the project's sign-off com
 | `flow/` | the OpenROAD flow configuration, constraints and scripts of the logic |
 | `benches/` | ngspice benches named as in the locked limits, the block runs of the model and their decks, the modulator driver, the flow driver, the tone fit, the noise budget, the plot scripts and the crossings configuration |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `tests/` | unit tests of the measurements (tone fit, offset fit, spectrum, block runs, model, flow reports), the logic testbench, the d_cosim check and the planted faults |
+| `tests/` | unit tests of the measurements (tone fit, offset fit, spectrum, block runs, second-integrator fit, model, replay and DC mean, flow reports, extracted capacitance and OTA1's balance), the recorded replay cases with their generator, the logic testbench, the d_cosim check and the planted faults |
 | `doc/` | datasheet, design review, crossings, failure notes and plots |

@@ -239,20 +239,20 @@ The prediction leaves out distortion, incomplete settling and the quantizer gain
 
 ## Offset before trim
 
-`make offsets` runs the whole modulator at 0 FS for five fixed-seed mismatch samples at tt, with OTA1 and the DAC extracted. A plain 64-code mean cannot resolve a few millivolts, because one code moves it by 0.45 %FS. Each sample's offset is therefore taken from the same 64 cycles by a least-squares fit of the first integrator's change from cycle to cycle (read 1.5 ns before phi2e falls) against the fed-back level, which gives both c1 and the input that the loop integrated.
+`make offsets` runs the whole modulator at 0 FS for five fixed-seed mismatch samples at tt, with OTA1 and the DAC extracted (on the submitted tree, outside CI). A plain 64-code mean cannot resolve a few millivolts, because one code moves it by 0.45 %FS. Each sample's offset is therefore taken from the same 64 cycles by a least-squares fit of the first integrator's change from cycle to cycle (read 1.5 ns before phi2e falls) against the fed-back level, which gives both c1 and the input that the loop integrated.
 
 | Sample | 1 | 2 | 3 | 4 | 5 |
 |---|---|---|---|---|---|
-| plain 64-code mean (%FS) | -0.446 | 0 | 0 | -0.446 | -0.446 |
-| fitted c1 | 0.5184 | 0.5177 | 0.5183 | 0.5188 | 0.5183 |
-| untrimmed offset (mV, input-referred) | -1.32 | -0.30 | -1.70 | -0.87 | -2.63 |
-| untrimmed offset (%FS) | -0.164 | -0.037 | -0.212 | -0.109 | -0.328 |
+| plain 64-code mean (%FS) | 0 | -0.446 | 0.446 | 0 | -0.446 |
+| fitted c1 | 0.5183 | 0.5181 | 0.5185 | 0.5185 | 0.5184 |
+| untrimmed offset (mV, input-referred) | 0.75 | -4.53 | 0.45 | -2.86 | -0.75 |
+| untrimmed offset (%FS) | 0.094 | -0.566 | 0.056 | -0.358 | -0.093 |
 
-All five offsets are negative, with a mean of -1.36 mV and a spread of 0.88 mV (one sigma over the five samples).
+The offsets have both signs, with a mean of -1.39 mV and a spread of 2.26 mV (one sigma over the five samples). Before the repairs the same five samples gave -0.30 to -2.63 mV, so OTA2's replica reference and the reset cell have moved the offset of the loop, mostly in samples 2 and 4.
 
 ## Switches
 
-The on-resistance of the transmission gates, the worst over each gate's signal range at 10 uA, comes from `make switches` (one run at each corner, schematic). A DAC reference path is a select gate in series with the unit's phase gate.
+The on-resistance of the transmission gates, the worst over each gate's signal range at 10 uA, comes from `make switches` (one run at each corner, schematic, on the tree of CI run 6; no switch has changed since, and the reset cell's gates are not in this table). A DAC reference path is a select gate in series with the unit's phase gate.
 
 | Switch | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
