@@ -248,7 +248,7 @@ The prediction leaves out distortion, incomplete settling and the quantizer gain
 | untrimmed offset (mV, input-referred) | 0.75 | -4.53 | 0.45 | -2.86 | -0.75 |
 | untrimmed offset (%FS) | 0.094 | -0.566 | 0.056 | -0.358 | -0.093 |
 
-The offsets have both signs, with a mean of -1.39 mV and a spread of 2.26 mV (one sigma over the five samples). Before the repairs the same five samples gave -0.30 to -2.63 mV, so OTA2's replica reference and the reset cell have moved the offset of the loop, mostly in samples 2 and 4.
+The offsets have both signs, with a mean of -1.39 mV and a spread of 2.26 mV (one sigma over the five samples). Before the repairs the same five samples gave -0.30 to -2.63 mV, so the repairs moved the offset of the loop, mostly in samples 2 and 4. Which change moved it was not run.
 
 ## Switches
 
