@@ -424,11 +424,12 @@ def clocked(runner, shape):
     # read as the comparators decide, and settled at the end of the next phi1
     reads = cycles * record.PERIOD + CLOCKED_SAMPLE
     ends = cycles * record.PERIOD + CLOCKED_SETTLED
-    common = (record.sample(table, "v(qp)", reads) + record.sample(table, "v(qn)", reads)) / 2
-    output_cm = settled_level(common[-CM_CYCLES:])
-    i1 = record.sample(table, "v(i1p)", reads) - record.sample(table, "v(i1n)", reads)
-    q_read = record.sample(table, "v(qp)", reads) - record.sample(table, "v(qn)", reads)
-    q_settled = record.sample(table, "v(qp)", ends) - record.sample(table, "v(qn)", ends)
+    qp = record.sample(table, "v(qp)", reads)
+    qn = record.sample(table, "v(qn)", reads)
+    output_cm = settled_level(((qp + qn) / 2)[-CM_CYCLES:])
+    i1 = record.difference(table, "v(i1p)", "v(i1n)", reads)
+    q_read = qp - qn
+    q_settled = record.difference(table, "v(qp)", "v(qn)", ends)
     first = CLOCKED_ZERO - 1
     return output_cm, integrator2_fit(i1[first:], q_read[first:], q_settled[first:])
 

@@ -142,11 +142,15 @@ def offset_bench():
     print(f"offset_pct_fs = {100 * offset / record.FULL_SCALE:.4f}")
 
 
+def thermometer(counts):
+    # the raw comparator bits that the logic registers for each count
+    return [(1 << int(count)) - 1 for count in counts]
+
+
 def model_start(table, vddd, start):
     # The count registered at each phi1 edge replays the pointer, and I1 and Q are
     # taken from the cycle before the start, Q as it has settled by the end of phi1.
-    counts = record.codes_at(table, np.arange(start + 1), vddd)
-    raw = [(1 << int(count)) - 1 for count in counts]
+    raw = thermometer(record.codes_at(table, np.arange(start + 1), vddd))
     i1 = float(record.integrator_at(table, [start - 1])[0])
     q = float(record.settled_quantizer_at(table, [start - 1])[0])
     return {"raw": raw, "i1_v": i1, "q_v": q}
@@ -213,7 +217,7 @@ def replay(cycles, vin_dc, values, folder, first=SETTLE):
     last = len(cycles["i1_v"]) - 1
     if not 1 <= first <= last or len(cycles["code"]) != last + 2:
         raise ValueError(f"a replay from cycle {first} needs the cycles before it and the code after the last")
-    raw = [(1 << int(count)) - 1 for count in cycles["code"][: last + 1]]
+    raw = thermometer(cycles["code"][: last + 1])
     _, i1, q, decided = run.replay(values, vin_dc, raw, cycles["i1_v"], cycles["q_settled_v"], folder)
 
     # model row n - 1 holds cycle n

@@ -48,10 +48,13 @@ def inputs_at(table, cycles):
     return (sample(table, "v(vinp)", times) - sample(table, "v(vinn)", times)) / FULL_SCALE
 
 
+def difference(table, positive, negative, times):
+    return sample(table, positive, times) - sample(table, negative, times)
+
+
 def end_of_phi2(table, cycles, positive, negative):
     # read 1.5 ns before phi2e falls, when the charge is final and ahead of comparator kick-back
-    times = np.asarray(cycles) * PERIOD + INTEGRATOR_OFFSET
-    return sample(table, positive, times) - sample(table, negative, times)
+    return difference(table, positive, negative, np.asarray(cycles) * PERIOD + INTEGRATOR_OFFSET)
 
 
 def integrator_at(table, cycles):
@@ -65,4 +68,4 @@ def quantizer_at(table, cycles):
 def settled_quantizer_at(table, cycles):
     # Q goes on settling through phi1, so its state is read just before the next phi2
     times = (np.asarray(cycles) + 1) * PERIOD + SETTLED_OFFSET
-    return sample(table, "v(xdut.qp)", times) - sample(table, "v(xdut.qn)", times)
+    return difference(table, "v(xdut.qp)", "v(xdut.qn)", times)

@@ -390,7 +390,8 @@ def replay(parameters, dc_fs, raw, i1_v, q_v, folder):
     """One-cycle replays of a transistor run at a DC input, all in one model run.
 
     raw, i1_v and q_v hold the transistor run's cycles 0 to N: the raw bits registered
-    at the phi1 edge that starts each cycle, and I1 and Q at the end of its phi2. Every
+    at the phi1 edge that starts each cycle, I1 at the end of its phi2, and Q as it has
+    settled by the end of the phi1 after it. Every
     cycle's raw bits are forced, so the DWA pointer takes the transistor run's path,
     and from cycle 1 on each cycle starts from I1 and Q of the cycle before. Row n of
     the result (cycles 1 to N) holds the model's I1 and Q at the end of phi2 of cycle
