@@ -63,7 +63,7 @@ The datasheet gives every row at each corner, the model and its parameters, the 
 
 ## Cost
 
-Every figure above comes from CI run 11 below. Each run is `.ci/run` on a clean clone with an empty HOME on this 8-core machine, with `shared` beside the clone and `CI=true`, timed by `/usr/bin/time -v` (CPU is user plus sys). Runs 1 to 8 were made on the trees before the repairs of the second stage (OTA2 at full current with 0.3 pF comparator filters, an initial condition at the top level). Runs 6 and 8 are kept below, and the others stay in the history of this file.
+Every figure above comes from CI run 11 below, and CI run 12 on the submitted tree gave every figure of the three configurations again to the last digit. Each run is `.ci/run` on a clean clone with an empty HOME on this 8-core machine, with `shared` beside the clone and `CI=true`, timed by `/usr/bin/time -v` (CPU is user plus sys). Runs 1 to 8 were made on the trees before the repairs of the second stage (OTA2 at full current with 0.3 pF comparator filters, an initial condition at the top level). Runs 6 and 8 are kept below, and the others stay in the history of this file.
 
 | Run | Tree | Wall time | CPU (core-minutes) | Cost of one modulator cycle (s of one core) |
 |---|---|---|---|---|
@@ -72,6 +72,7 @@ Every figure above comes from CI run 11 below. Each run is `.ci/run` on a clean 
 | 9 | the repairs, before Q's common mode was read as a plain mean; failed at ff_cold (no settled level) and stopped after `signoff/ludem.toml` | 15 min 17 s | 89.9 | |
 | 10 | Q's common mode read over the whole clocked run; failed in two tt mismatch samples of the model bench and stopped after `signoff/ludem.toml` | 17 min 18 s | 96.6 | |
 | 11 | this tree's circuits, benches and tests, before the documents | 19 min 36 s | 113.4 | tt 3.7 to 3.9, ss_hot 3.4 to 3.7, ss_cold 3.5 to 4.1, ff_cold 3.5 to 3.8 |
+| 12 | this tree, after the clocked run's reading and the replay's thermometer were shared, timed by the shell's `time` | 19 min 42 s | 114.4 | |
 
 The budget is 210 core-minutes. On a 2-core machine run 11 would take about 57 minutes (half its CPU) plus its serial parts, about 8 minutes in all: the logic and layout builds, one-thread DRC, LVS and extraction of each drawn block, the OpenROAD flow (3 to 4 minutes of wall time on 2 cores), and the last few simulations of each configuration. That is about 65 minutes against the limit of 120.
 
