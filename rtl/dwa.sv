@@ -30,9 +30,11 @@ module dwa (
   // With rotate low the pointer stays at unit 0 and the selection is a plain thermometer.
   assign next = !rotate ? 3'd0 : (sum >= 4'd7) ? 3'(sum - 4'd7) : sum[2:0];
 
+  // rst_n is the clocks cell's synchronised reset, released just after a rise of phi1.
+  // The bits reset to a count of 3, so the first phi2 after a release feeds back a middle level.
   always_ff @(posedge phi1 or negedge rst_n) begin
     if (!rst_n) begin
-      bits <= 7'd0;
+      bits <= 7'b0000111;
       pointer <= 3'd0;
     end else begin
       bits <= raw;
