@@ -60,7 +60,7 @@ build/layout/%.gds: layout/%.py layout/drawing.py | layout-setup
 # modulator runs and sign-off
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup sim test unit signoff switches comparator decision flow noise plots crossings offsets transfer powerup
+.PHONY: setup sim test unit signoff switches comparator decision flow noise plots crossings offsets transfer powerup reset
 
 setup:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
@@ -116,6 +116,12 @@ offsets: logic
 # the whole modulator from 0 V supplies, reset released after the bias has started
 powerup: layout logic
 	signoff sim signoff/ludem.toml powerup --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/powerup
+
+# releases of reset inside phi1 (30 ns) and phi2 (100 ns) at +-0.9 FS, then 20 ns pulses
+# of rst_n inside phi1 (10 ns) and phi2 (80 ns) while the loop runs at +0.9 FS
+reset: layout logic
+	signoff sim signoff/ludem.toml reset_recovery --corner tt,ss_hot,ss_cold,ff_cold --at release_ns=30,100 --at vin_dc=0.9,-0.9 --at pulse_ns=-1 -j 6 --out build/reset/release
+	signoff sim signoff/ludem.toml reset_recovery --corner tt,ss_hot,ss_cold,ff_cold --at release_ns=100 --at vin_dc=0.9 --at pulse_ns=10,80 -j 6 --out build/reset/pulse
 
 # one run of each block's shortest bench at the crossings of the specified ranges
 CROSSINGS := ss_cold_rc_low ff_hot_low_supply ff_cold_rc_high tt_vdda_low tt_vddd_low

@@ -28,6 +28,8 @@ C1_RANGE = (0.4, 0.65)
 # past the code of the last cycle and Q's settled state at the end of its phi1
 STOP_AFTER = 65e-9
 CASE_FILE = "transistor_cycles.txt"
+# released inside phi2 of cycle 0, so the integrators and the logic start at the rise of phi1 of cycle 1
+RESET = ["vreset_source reset_source 0 pwl(0 0 100n 0 101n {vddd})", "rreset reset_source rst_n 100"]
 
 
 def top_level(folder):
@@ -45,6 +47,7 @@ def deck(folder, models, cycles, vin_dc, vin_amplitude, vin_hz, probes=()):
     lines = ["modulator run", *models]
     lines += [f".param vin_dc={vin_dc} vin_amplitude={vin_amplitude} vin_hz={vin_hz}"]
     lines += [top_level(folder), (ROOT / "benches" / "modulator_rig.spice").read_text()]
+    lines += RESET
     stop = cycles * record.PERIOD + STOP_AFTER
     saved = " ".join(["v(code0) v(code1) v(code2) v(vinp) v(vinn)", *probes])
     lines += [

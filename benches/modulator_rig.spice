@@ -15,6 +15,7 @@ vinn_source inn_source 0 sin({0.9 - 0.4 * vin_dc} {0.4 * vin_amplitude} {vin_hz}
 rinn inn_source vinn 1k
 
 * phases through 100 Ohm, 1 ns edges, starting inside phi1
+* Each deck drives rst_n through 100 Ohm itself.
 vphi1_source phi1_source 0 pulse({vddd} 0 57n 1n 1n 66.5n 125n)
 rphi1 phi1_source phi1 100
 vphi1e_source phi1e_source 0 pulse({vddd} 0 55n 1n 1n 68.5n 125n)
@@ -23,8 +24,6 @@ vphi2_source phi2_source 0 pulse(0 {vddd} 62.5n 1n 1n 56n 125n)
 rphi2 phi2_source phi2 100
 vphi2e_source phi2e_source 0 pulse(0 {vddd} 62.5n 1n 1n 54n 125n)
 rphi2e phi2e_source phi2e 100
-vreset_source reset_source 0 pwl(0 0 100n 0 101n {vddd})
-rreset reset_source rst_n 100
 
 xdut vinp vinn vrefp vrefn vcm phi1 phi1e phi2 phi2e rst_n code0 code1 code2 vdda vddd 0 ludem
 

@@ -4,6 +4,10 @@ modulator with a -3 dBFS tone at 62.5 kHz
 .include ../circuit/ludem.spice
 .include modulator_rig.spice
 
+* reset released inside phi2 of cycle 0, and handed on at the rise of phi1 of cycle 1
+vreset_source reset_source 0 pwl(0 0 100n 0 101n {vddd})
+rreset reset_source rst_n 100
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -35,9 +35,9 @@ vphi2e_unit phi2e_unit 0 pulse(0 1 62.5n 1n 1n 54n 125n)
 bphi2e_source phi2e_source 0 v = v(vddd) * v(phi2e_unit)
 rphi2e phi2e_source phi2e 100
 
-* reset released 0.6 us after the ramp, where the bias has started at ss_cold,
-* 100 ns into cycle 12 as in the modulator runs
-vreset_source reset_source 0 pwl(0 0 1.6u 0 1.601u {vddd})
+* reset released 0.655 us after the ramp, where the bias has started at ss_cold,
+* 30 ns into cycle 13 inside phi1, and handed on at the rise of phi1 of cycle 14
+vreset_source reset_source 0 pwl(0 0 1.655u 0 1.656u {vddd})
 rreset reset_source rst_n 100
 
 xdut vinp vinn vrefp vrefn vcm phi1 phi1e phi2 phi2e rst_n code0 code1 code2 vdda vddd 0 ludem
@@ -47,12 +47,12 @@ xdut vinp vinn vrefp vrefn vcm phi1 phi1e phi2 phi2e rst_n code0 code1 code2 vdd
 .control
 set num_threads=1
 save v(code0) v(code1) v(code2) v(vddd) v(inp_source) v(inn_source) v(xdut.i1p) v(xdut.i1n) v(xdut.qp) v(xdut.qn)
-tran 2n 11.5u
+tran 2n 11.8u
 
 * cycle k starts at k x 125 ns, codes are read 50 ns into a cycle and the integrators
 * 116 ns into it, at the end of phi2
-* Cycle 12 holds the release, so cycles 12 to 27 settle and 28 to 91 give the mean.
-let first = 12
+* Cycle 14 starts at the release edge, so cycles 14 to 29 settle and 30 to 93 give the mean.
+let first = 14
 let settle = 16
 let count = 64
 let last = first + settle + count - 1

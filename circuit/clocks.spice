@@ -37,15 +37,23 @@ xcomplement second out_b vddd vss clocks_inv wn={wnb} wp={wpb}
 * phi1, fourteen sampling gates and both CMFB refreshes
 xphase1 phi1 p1 p1_b vddd vss clocks_phase wn=1.5 wp=3 wnb=3 wpb=8
 
-* reset, taken while phi1 is high
-* The integrators are held, and phi2 and phi2e are stopped, from the first phi1 with rst_n low
-* to the first phi1 with rst_n high. Reset then ends at a phase edge, and the DAC never
-* moves charge into a held summing node.
-xsample rst_n sync p1 p1_b vddd vss clocks_tg
-xhold sync hold vddd vss clocks_inv wn=0.84 wp=1.68
-xfeedback hold feedback vddd vss clocks_inv
-xkeep feedback sync p1_b p1 vddd vss clocks_tg
-xrelease hold hold_b vddd vss clocks_inv wn=0.84 wp=1.68
+* reset synchroniser, a flip-flop on the rise of p1 with rst_n as its clear
+* hold rises one gate after rst_n falls, in any phase, and falls only at a rise of p1
+* after rst_n has risen. It holds both integrators, stops phi2 and phi2e, and resets the
+* logic, so a pulse of any length resets all of them or none.
+xarm vddd armed p1_b p1 vddd vss clocks_tg
+xarmed armed rst_n armed_b vddd vss clocks_nand wn=0.84 wp=0.84
+xarm_keep armed_b armed_keep vddd vss clocks_inv
+xarm_loop armed_keep armed p1 p1_b vddd vss clocks_tg
+xslave armed_b slave p1 p1_b vddd vss clocks_tg
+xslave_inverse slave slave_b vddd vss clocks_inv
+xheld slave_b rst_n held vddd vss clocks_nand wn=0.84 wp=0.84
+xslave_loop held slave p1_b p1 vddd vss clocks_tg
+
+* A release within picoseconds of p1's rise can leave the master undecided. It resolves
+* within phi1's 57 ns, well before phi2, and hold then falls at this edge or the next.
+xrelease held hold_b vddd vss clocks_inv wn=0.84 wp=1.68
+xhold hold_b hold vddd vss clocks_inv wn=0.84 wp=1.68
 
 * phi2, fourteen phase gates and both CMFB refreshes
 xphase2 phi2 hold_b p2 p2_b vddd vss clocks_gated_phase wn=1 wp=3 wnb=3 wpb=4

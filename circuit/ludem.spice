@@ -27,9 +27,9 @@ xcompare4 qp qn t16 t12 latch raw4 vddd vss comparator
 xcompare5 qp qn t18 t10 latch raw5 vddd vss comparator
 xcompare6 qp qn t20 t8 latch raw6 vddd vss comparator
 
-* logic, registered on phi1
+* logic, registered on phi1 and reset by the synchroniser's hold_b
 * ngspice lowers the case of a sim_args path, so each run links the file into its own folder.
-alogic_input [p1 rst_n vddd raw6 raw5 raw4 raw3 raw2 raw1 raw0] [logic_phi1 logic_reset logic_rotate logic_raw6 logic_raw5 logic_raw4 logic_raw3 logic_raw2 logic_raw1 logic_raw0] logic_input
+alogic_input [p1 hold_b vddd raw6 raw5 raw4 raw3 raw2 raw1 raw0] [logic_phi1 logic_reset logic_rotate logic_raw6 logic_raw5 logic_raw4 logic_raw3 logic_raw2 logic_raw1 logic_raw0] logic_input
 alogic [logic_phi1 logic_reset logic_rotate logic_raw6 logic_raw5 logic_raw4 logic_raw3 logic_raw2 logic_raw1 logic_raw0] [logic_b6 logic_b5 logic_b4 logic_b3 logic_b2 logic_b1 logic_b0 logic_code2 logic_code1 logic_code0] dwa_logic
 alogic_output [logic_b6 logic_b5 logic_b4 logic_b3 logic_b2 logic_b1 logic_b0 logic_code2 logic_code1 logic_code0] [b6 b5 b4 b3 b2 b1 b0 code2 code1 code0] logic_output
 .model logic_input adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=10p fall_delay=10p)
