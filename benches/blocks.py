@@ -10,9 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import noise_budget  # noqa: E402
-import record  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -25,7 +24,7 @@ UNITS = 7
 COMPARATORS = 7
 VCM = 0.9
 SUMMING_LEVEL = 0.5
-NOMINAL_THRESHOLDS = [(j - 3) * record.FULL_SCALE / 7 for j in range(COMPARATORS)]
+NOMINAL_THRESHOLDS = [(j - 3) * spice.FULL_SCALE / 7 for j in range(COMPARATORS)]
 
 # operating point limits
 CM_TOLERANCE = 0.05
@@ -194,19 +193,19 @@ def settled_level(levels, flat=SETTLED_SPREAD):
     return final
 
 
-def search_thresholds(table, first, second, period=record.PERIOD, read=DECISION_READ):
+def search_thresholds(table, first, second, period=spice.PERIOD, read=DECISION_READ):
     for name in ["v(mid)", "v(common)"] + [f"v(raw{j})" for j in range(COMPARATORS)] + [
         f"v(offset{j})" for j in range(COMPARATORS)
     ]:
         if name not in table:
             raise ValueError(f"the search record has no {name}")
     decisions = np.arange(first + second) * period + read
-    common = record.sample(table, "v(common)", decisions)
-    half = record.sample(table, "v(mid)", decisions)
+    common = spice.sample(table, "v(common)", decisions)
+    half = spice.sample(table, "v(mid)", decisions)
     results = []
     for j in range(COMPARATORS):
-        bits = record.sample(table, f"v(raw{j})", decisions) > half
-        levels = NOMINAL_THRESHOLDS[j] + record.sample(table, f"v(offset{j})", decisions)
+        bits = spice.sample(table, f"v(raw{j})", decisions) > half
+        levels = NOMINAL_THRESHOLDS[j] + spice.sample(table, f"v(offset{j})", decisions)
 
         # the search itself moved down after each 1 and up after each 0
         moved = np.sign(np.diff(levels))
@@ -280,7 +279,7 @@ class Runner:
         path = self.folder / name
         if not path.exists():
             raise RuntimeError(f"{path} was not written")
-        return record.read_table(path)
+        return spice.read_table(path)
 
 
 def capacitors(runner):
@@ -365,11 +364,11 @@ def ota1_noise(runner, caps):
     text = runner.deck("ota1", ota1_loads(caps), controls, label="ota1_noise")
     check_operating_point("ota1", read_figures(text, ["output_cm", "output_difference", "summing_cm", "gain"]))
     try:
-        wide = noise_budget.read_totals(runner.folder / "noise_wide.txt")
-        band = noise_budget.read_totals(runner.folder / "noise_band.txt")
+        wide = spice.read_totals(runner.folder / "noise_wide.txt")
+        band = spice.read_totals(runner.folder / "noise_band.txt")
     except OSError as error:
         raise RuntimeError(f"the noise run wrote no summary: {error}") from None
-    thermal, flicker = noise_budget.ota1_power(wide, band)
+    thermal, flicker = spice.ota1_power(wide, band)
     return {"thermal_inband_v": math.sqrt(thermal), "flicker_inband_v": math.sqrt(flicker)}
 
 
@@ -386,7 +385,7 @@ def ota2(runner, dynamics):
     return result
 
 
-def excitation_sources(levels, shape=None, zero=CLOCKED_ZERO, period=record.PERIOD):
+def excitation_sources(levels, shape=None, zero=CLOCKED_ZERO, period=spice.PERIOD):
     points = [(0.0, 0.0)]
     previous = 0.0
     for n, level in enumerate(levels, start=zero):
@@ -422,14 +421,14 @@ def clocked(runner, shape):
     cycles = np.arange(CLOCKED_CYCLES)
 
     # read as the comparators decide, and settled at the end of the next phi1
-    reads = cycles * record.PERIOD + CLOCKED_SAMPLE
-    ends = cycles * record.PERIOD + CLOCKED_SETTLED
-    qp = record.sample(table, "v(qp)", reads)
-    qn = record.sample(table, "v(qn)", reads)
+    reads = cycles * spice.PERIOD + CLOCKED_SAMPLE
+    ends = cycles * spice.PERIOD + CLOCKED_SETTLED
+    qp = spice.sample(table, "v(qp)", reads)
+    qn = spice.sample(table, "v(qn)", reads)
     output_cm = settled_level(((qp + qn) / 2)[-CM_CYCLES:])
-    i1 = record.difference(table, "v(i1p)", "v(i1n)", reads)
+    i1 = spice.difference(table, "v(i1p)", "v(i1n)", reads)
     q_read = qp - qn
-    q_settled = record.difference(table, "v(qp)", "v(qn)", ends)
+    q_settled = spice.difference(table, "v(qp)", "v(qn)", ends)
     first = CLOCKED_ZERO - 1
     return output_cm, integrator2_fit(i1[first:], q_read[first:], q_settled[first:])
 

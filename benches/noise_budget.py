@@ -1,49 +1,21 @@
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from record import FULL_SCALE  # noqa: E402
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent / "model"))
+from spice import FULL_SCALE, OSR, ota1_power, read_totals  # noqa: E402
 from tone import LEVELS  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
-OSR = 32
 SIGNAL_RMS = FULL_SCALE * 10 ** (-3 / 20) / math.sqrt(2)
 UNIT_CAPACITANCE = 200e-15
 SAMPLING_CAPACITANCE = 7 * UNIT_CAPACITANCE
 SECOND_SAMPLING_CAPACITANCE = 125e-15
 FILTER_CAPACITANCE = 0.1e-12
 QUANTIZER_GAIN = 2
-BLOCK = "xota1"
-
-
-def read_totals(path):
-    totals = {}
-    for line in Path(path).read_text().splitlines():
-        match = re.match(r"^\s*onoise_total(\S*)\s*=\s*(\S+)\s*$", line)
-        if match:
-            totals[match[1]] = float(match[2])
-    if "" not in totals:
-        raise ValueError(f"{path}: no onoise_total")
-    return totals
-
-
-def block_power(totals, block):
-    device = re.compile(rf"^\.m\.{block}\.[^.]+\.m[^.]+$")
-    total = sum(value ** 2 for name, value in totals.items() if device.match(name))
-    flicker = sum(totals.get(name + ".1overf", 0) ** 2 for name in totals if device.match(name))
-    if total == 0:
-        raise ValueError(f"no device of {block} in the noise summary")
-    return total - flicker, flicker
-
-
-def ota1_power(wide, band):
-    # sampled white noise keeps 1/OSR of its power in band
-    thermal, _ = block_power(wide, BLOCK)
-    _, flicker = block_power(band, BLOCK)
-    return thermal / OSR, flicker
 
 
 def budget(wide, band, kelvin):

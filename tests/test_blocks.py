@@ -6,9 +6,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 import blocks  # noqa: E402
-import record  # noqa: E402
+import spice  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 VDDD = 1.8
@@ -159,10 +161,10 @@ def test_settled_level_fails_on_short_garbled_or_ringing_records(levels):
 
 def search_record(first_thresholds, second_thresholds, commons, first=10, second=9, step=0.5e-9):
     # the deck's schedule, with ideal comparators deciding at the read instant
-    time = np.arange(0, (first + second) * record.PERIOD, step)
+    time = np.arange(0, (first + second) * spice.PERIOD, step)
     table = {"time": time, "v(mid)": np.full_like(time, VDDD / 2)}
-    cycle = np.floor(time / record.PERIOD).astype(int)
-    phase = time - cycle * record.PERIOD
+    cycle = np.floor(time / spice.PERIOD).astype(int)
+    phase = time - cycle * spice.PERIOD
     table["v(common)"] = np.where(cycle < first, commons[0], commons[1])
     for j in range(blocks.COMPARATORS):
         offset, applied, bits = 0.0, [], []
@@ -209,7 +211,7 @@ def test_inverted_decisions_fail():
 
 def test_decision_read_against_the_search_fails():
     table = search_record(FIRST, SECOND, (0.8585, 0.9))
-    cycle = (table["time"] >= 4 * record.PERIOD) & (table["time"] < 5 * record.PERIOD)
+    cycle = (table["time"] >= 4 * spice.PERIOD) & (table["time"] < 5 * spice.PERIOD)
     table["v(raw5)"] = np.where(cycle, VDDD - table["v(raw5)"], table["v(raw5)"])
     with pytest.raises(ValueError, match="comparator 5 had not decided when read in cycle 4"):
         blocks.search_thresholds(table, 10, 9)
@@ -224,7 +226,7 @@ def test_search_record_without_a_comparator_fails():
 
 def test_common_mode_moving_within_a_search_fails():
     table = search_record(FIRST, SECOND, (0.8585, 0.9))
-    table["v(common)"] = table["v(common)"] + 1e-3 * (table["time"] > 5 * record.PERIOD) * (table["time"] < 10 * record.PERIOD)
+    table["v(common)"] = table["v(common)"] + 1e-3 * (table["time"] > 5 * spice.PERIOD) * (table["time"] < 10 * spice.PERIOD)
     with pytest.raises(ValueError, match="common mode"):
         blocks.search_thresholds(table, 10, 9)
 

@@ -4,8 +4,11 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 import noise_budget  # noqa: E402
+import spice  # noqa: E402
 
 DEVICE = ".m.xota1.xinp.msky130_fd_pr__pfet_01v8_lvt"
 OTHER = ".m.xota2.xinp.msky130_fd_pr__pfet_01v8_lvt"
@@ -20,8 +23,8 @@ def summary(path, devices):
 
 
 def test_block_power_splits_flicker_from_thermal(tmp_path):
-    totals = noise_budget.read_totals(summary(tmp_path / "n.txt", [(DEVICE, 5e-6, 3e-6), (OTHER, 40e-6, 30e-6)]))
-    thermal, flicker = noise_budget.block_power(totals, "xota1")
+    totals = spice.read_totals(summary(tmp_path / "n.txt", [(DEVICE, 5e-6, 3e-6), (OTHER, 40e-6, 30e-6)]))
+    thermal, flicker = spice.block_power(totals, "xota1")
     assert flicker == pytest.approx(9e-12)
     assert thermal == pytest.approx(16e-12)
 
@@ -44,28 +47,28 @@ def test_summary_without_total_fails(tmp_path):
     path = tmp_path / "n.txt"
     path.write_text("inoise_total = 1e-3\n")
     with pytest.raises(ValueError):
-        noise_budget.read_totals(path)
+        spice.read_totals(path)
 
 
 def test_summary_without_the_block_fails(tmp_path):
-    totals = noise_budget.read_totals(summary(tmp_path / "n.txt", [(OTHER, 40e-6, 30e-6)]))
+    totals = spice.read_totals(summary(tmp_path / "n.txt", [(OTHER, 40e-6, 30e-6)]))
     with pytest.raises(ValueError):
-        noise_budget.block_power(totals, "xota1")
+        spice.block_power(totals, "xota1")
 
 
 def test_missing_summary_fails(tmp_path):
     with pytest.raises(OSError):
-        noise_budget.read_totals(tmp_path / "absent.txt")
+        spice.read_totals(tmp_path / "absent.txt")
 
 
 def test_ota1_power_in_band():
     wide = {"": 1e-4, DEVICE: 64e-6, DEVICE + ".1overf": 8e-6}
     band = {"": 1e-4, DEVICE: 20e-6, DEVICE + ".1overf": 12e-6}
-    thermal, flicker = noise_budget.ota1_power(wide, band)
+    thermal, flicker = spice.ota1_power(wide, band)
     assert thermal == pytest.approx(((64e-6) ** 2 - (8e-6) ** 2) / 32)
     assert flicker == pytest.approx((12e-6) ** 2)
 
 
 def test_ota1_power_ignores_the_bench_paths():
     bench = {"": 1e-4, DEVICE: 64e-6, ".r.rdcp": 1e-3, ".r.xfilterp.r1": 1e-3}
-    assert noise_budget.ota1_power(bench, bench)[0] == pytest.approx((64e-6) ** 2 / 32)
+    assert spice.ota1_power(bench, bench)[0] == pytest.approx((64e-6) ** 2 / 32)
