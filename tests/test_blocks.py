@@ -6,9 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import blocks  # noqa: E402
 import spice  # noqa: E402
 
@@ -402,7 +400,7 @@ def test_common_mode_error_needs_a_number(level):
 # simulator failures
 
 def test_failed_simulation_raises(tmp_path, monkeypatch):
-    monkeypatch.setattr(blocks, "BENCHES", CASES)
+    monkeypatch.setattr(blocks, "DECKS", CASES)
     with pytest.raises(RuntimeError, match="ngspice failed"):
         blocks.Runner(tmp_path, []).deck("absent")
 

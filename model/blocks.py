@@ -10,11 +10,12 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+DECKS = Path(__file__).resolve().parent
+ROOT = DECKS.parent
+BENCHES = ROOT / "benches"
+sys.path.insert(0, str(DECKS))
 import spice  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
-BENCHES = ROOT / "benches"
 KIT_LIBRARY = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 CELLS = ["clocks", "bias", "dac", "int1_caps", "ota1", "int2_net", "ota2", "ladder", "comparator", "reset"]
 
@@ -258,7 +259,7 @@ class Runner:
         self.cpu = {}
 
     def deck(self, name, parameters=(), controls=(), label=None):
-        body = (BENCHES / f"block_{name}.spice").read_text().split("\n", 1)
+        body = (DECKS / f"block_{name}.spice").read_text().split("\n", 1)
         lines = [body[0], *self.models, *parameters, *[f".csparam {item}" for item in controls], body[1]]
         name = label or name
         path = self.folder / f"block_{name}.sp"

@@ -6,12 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "model"))
-import blocks  # noqa: E402
-import run  # noqa: E402
-import spectrum  # noqa: E402
+import blocks
+import run
+import spectrum
 
 RIPPLE_V = 0.05
 RIPPLE_HZ = 100e3
