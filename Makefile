@@ -89,7 +89,7 @@ decision:
 	@for corner in tt ss_hot ss_cold ff_cold; do signoff sim signoff/ludem.toml decision --corner $$corner --out build/decision/$$corner || exit 1; done
 
 flow:
-	$(PYTHON) benches/flow.py
+	$(PYTHON) flow/flow.py
 
 noise: layout
 	signoff sim signoff/ludem.toml noise --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out build/noise

@@ -10,8 +10,8 @@ import sys
 import time
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-FLOW = ROOT / "flow"
+FLOW = Path(__file__).resolve().parent
+ROOT = FLOW.parent
 CONFIG = FLOW / "config.mk"
 SDC = FLOW / "dwa.sdc"
 TIMING_SCRIPT = FLOW / "timing.tcl"
