@@ -99,10 +99,10 @@ RUN ?= build/signoff/ludem/spec
 
 plots: layout
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
-	$(PYTHON) benches/plot_tone.py $(RUN)/modulator_sine/tt/tone.txt doc/tone_codes.png
-	$(PYTHON) benches/plot_transfer.py doc/dc_transfer.png $(RUN)/modulator_dc build/transfer/spec/modulator_dc
-	$(PYTHON) benches/plot_psrr.py doc/psrr.png "sample 5=$(RUN)/psrr/tt_sample_5" "sample 1=$(RUN)/psrr/tt_sample_1" "sample 9=$(RUN)/psrr/tt_sample_9"
-	$(PYTHON) benches/plot_model.py $(RUN)/model/tt/blocks.json doc/model_spectrum.png doc/model_levels.png
+	$(PYTHON) doc/plot_tone.py $(RUN)/modulator_sine/tt/tone.txt doc/tone_codes.png
+	$(PYTHON) doc/plot_transfer.py doc/dc_transfer.png $(RUN)/modulator_dc build/transfer/spec/modulator_dc
+	$(PYTHON) doc/plot_psrr.py doc/psrr.png "sample 5=$(RUN)/psrr/tt_sample_5" "sample 1=$(RUN)/psrr/tt_sample_1" "sample 9=$(RUN)/psrr/tt_sample_9"
+	$(PYTHON) doc/plot_model.py $(RUN)/model/tt/blocks.json doc/model_spectrum.png doc/model_levels.png
 	$(PYTHON_EXE) layout/plot.py build/layout/ota1.gds doc/ota1_layout.png
 	$(PYTHON_EXE) layout/plot.py build/layout/dac.gds doc/dac_layout.png
 
