@@ -124,9 +124,9 @@ Required tools, all on the design machine: `signoff` (the project's sign-off com
 | `circuit/` | one subcircuit a leaf cell, and the top level `ludem.spice` with the d_cosim logic |
 | `layout/` | the klayout.db scripts of ota1 and the DAC, the drawing module they share, the capacitance measurement of an extraction, and the picture script |
 | `rtl/` | `dwa.sv` and its d_cosim wrapper |
-| `model/` | the real-number model `ludem.sv`, its stimulus testbench, the runner, the spectrum measurement and the overload runs |
-| `flow/` | the OpenROAD flow configuration, constraints and scripts of the logic |
-| `benches/` | ngspice benches named as in the locked limits, the block runs of the model and their decks, the modulator driver, the flow driver, the tone fit, the noise budget, the plot scripts and the crossings configuration |
+| `model/` | the real-number model `ludem.sv`, its stimulus testbench, the runner, the spectrum measurement, the overload runs, the block runs that give the model its parameters with their decks, the `model` bench's driver and the readers of ngspice's output |
+| `flow/` | the OpenROAD flow configuration, constraints and scripts of the logic, and the driver that the `flow` bench runs |
+| `benches/` | ngspice benches named as in the locked limits and the rigs they include, the modulator driver, the readers of the modulator's records, the tone fit, the noise budget and the crossings configuration |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests of the measurements (tone fit, offset fit, spectrum, block runs, second-integrator fit, model, replay and DC mean, flow reports, extracted capacitance and OTA1's balance), the recorded replay cases with their generator, the logic testbench, the d_cosim check and the planted faults |
-| `doc/` | datasheet, design review, crossings, failure notes and plots |
+| `doc/` | datasheet, design review, crossings, failure notes, the datasheet's curves with the scripts that draw them, and the layout pictures |

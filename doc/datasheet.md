@@ -181,7 +181,7 @@ The model's SNDR lies within 0.6 dB of the noise budget of `make noise` at every
 
 The sfdr and ripple_spur rows are judged on ten mismatch samples at tt, each with its own draw of the fourteen units, the comparator offsets, Q's common mode and the supply coupling in the block runs. SFDR ranges from 86.05 to 89.10 dBc. The ripple spur is the power in the ripple's bins less that of a ripple-free record with the same seed and stimulus. Where the spur does not stand above that floor, as in every run of CI run 11, the larger of the two records is printed as a bound, so the row's -97.33 to -91.86 dBFS says that the spur lies below the quantization floor there. Under mismatch Q's common mode is not held by a row: in the same ten samples it lay between -0.69 and +6.81 mV of VCM, because it follows the mismatch between OTA2 and its replica, and samples 1 and 4 exceed the 5 mV of the q_common_mode row. A larger replica would narrow that spread.
 
-The plots below are drawn by `benches/plot_model.py` (`make plots`) from the tt block runs of CI run 11, with every noise source on and the generator's seed at 1, as in the sndr row. SNDR grows with the input to 76.13 dB at -3 dBFS, 77.35 dB at -2 dBFS and 77.82 dB at -1 dBFS, so the loop has not overloaded there.
+The plots below are drawn by `doc/plot_model.py` (`make plots`) from the tt block runs of CI run 11, with every noise source on and the generator's seed at 1, as in the sndr row. SNDR grows with the input to 76.13 dB at -3 dBFS, 77.35 dB at -2 dBFS and 77.82 dB at -1 dBFS, so the loop has not overloaded there.
 
 ![model spectrum at tt](model_spectrum.png)
 
