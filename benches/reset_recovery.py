@@ -8,9 +8,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import record  # noqa: E402
 
 # Q counts as regulating once it stays within the range that it spans over the last
-# cycles before the next reset or the end of the run, widened by this much.
+# cycles before the next reset or the end of the run, widened by one threshold step,
+# so that every code lies within a level of those of steady operation.
 STEADY_CYCLES = 12
-STEADY_MARGIN = 0.01
+STEADY_MARGIN = 0.8 / 7
 BITS_DELAY = 20e-9
 UNITS = 7
 

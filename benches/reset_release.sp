@@ -65,8 +65,8 @@ meas tran q_peak max q from=$&t_released to=$&t_last
 
 * A release away from the first rise of phi1 after the pin, or a phi2 before it, gives no figure.
 let delay = t_released - t_edge
-if t_pin < 0 or t_edge < t_pin or delay < 0 or delay > 5n
-  echo "hold_b did not rise within 5 ns after the first rise of phi1 after rst_n, no figure"
+if t_pin < 0 or t_edge < t_pin or delay < 0 or delay > 20n
+  echo "hold_b did not rise within 20 ns after the first rise of phi1 after rst_n, no figure"
 else
   if t_phase2 < t_released or t_phase2 > t_released + 125n or count < 0
     echo "no phi2 with readable DAC bits in the cycle of the release, no figure"

@@ -19,6 +19,13 @@ xpa out a vddd vddd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.
 xpb out b vddd vddd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends clocks_nand
 
+.subckt clocks_nor a b out vddd vss wn=0.42 wp=1.68
+xna out a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb out b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xpa stack a vddd vddd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb out b stack vddd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends clocks_nor
+
 .subckt clocks_tg a b on on_b vddd vss
 xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp a on_b b vddd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -38,9 +45,11 @@ xcomplement second out_b vddd vss clocks_inv wn={wnb} wp={wpb}
 xphase1 phi1 p1 p1_b vddd vss clocks_phase wn=1.5 wp=3 wnb=3 wpb=8
 
 * reset synchroniser, a flip-flop on the rise of p1 with rst_n as its clear
-* hold rises one gate after rst_n falls, in any phase, and falls only at a rise of p1
-* after rst_n has risen. It holds both integrators, stops phi2 and phi2e, and resets the
-* logic, so a pulse of any length resets all of them or none.
+* held rises one gate after rst_n falls, in any phase, and falls only at a rise of p1
+* after rst_n has risen. hold follows it and holds both integrators, stops phi2 and phi2e,
+* and resets the logic, so a pulse of any length resets all of them or none. A release
+* within picoseconds of p1's rise can leave the master undecided. It resolves within
+* phi1's 57 ns, well before phi2, and hold then falls at this edge or the next.
 xarm vddd armed p1_b p1 vddd vss clocks_tg
 xarmed armed rst_n armed_b vddd vss clocks_nand wn=0.84 wp=0.84
 xarm_keep armed_b armed_keep vddd vss clocks_inv
@@ -50,10 +59,17 @@ xslave_inverse slave slave_b vddd vss clocks_inv
 xheld slave_b rst_n held vddd vss clocks_nand wn=0.84 wp=0.84
 xslave_loop held slave p1_b p1 vddd vss clocks_tg
 
-* A release within picoseconds of p1's rise can leave the master undecided. It resolves
-* within phi1's 57 ns, well before phi2, and hold then falls at this edge or the next.
-xrelease held hold_b vddd vss clocks_inv wn=0.84 wp=1.68
-xhold hold_b hold vddd vss clocks_inv wn=0.84 wp=1.68
+* release delay
+* hold asserts with held but falls only after held has been low for a few nanoseconds
+* (4 to 8 ns after the rise of phi1 in the modulator), so the logic's flip-flops leave
+* reset well past their removal time after that edge and long before the next.
+xdelay held held_slow vss sky130_fd_pr__res_high_po w=0.35 l=30
+xdelay_cap held_slow vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xdelay_first held_slow held_slow_b vddd vss clocks_inv
+xdelay_second held_slow_b held_late vddd vss clocks_inv
+xrunning held held_late running vddd vss clocks_nor
+xhold running hold vddd vss clocks_inv wn=0.84 wp=1.68
+xrelease hold hold_b vddd vss clocks_inv wn=0.84 wp=1.68
 
 * phi2, fourteen phase gates and both CMFB refreshes
 xphase2 phi2 hold_b p2 p2_b vddd vss clocks_gated_phase wn=1 wp=3 wnb=3 wpb=4

@@ -130,3 +130,12 @@ def test_garbled_file_fails(tmp_path):
     path.write_text("time v(vddd)\n0 1.8\n1e-9\n")
     with pytest.raises(ValueError, match="garbled"):
         record.read_table(path)
+
+
+def test_margin_is_one_threshold_step():
+    # the steady range is 0.1 to 0.2 V, so 0.32 V lies outside it by more than a step and 0.30 V within
+    levels = steady_with_excursion(40, 2, 9)
+    levels[11] = 0.33
+    assert reset_recovery.recovery(synthetic_run(q_levels=levels))["regulating_cycles"] == 10
+    levels[11] = 0.30
+    assert reset_recovery.recovery(synthetic_run(q_levels=levels))["regulating_cycles"] == 9
