@@ -86,6 +86,7 @@ module ludem_model #(
   // phi2 is there to match the IP, the model acts on phi2e
   input  logic       phi2,
   input  logic       phi2e,
+  // the pin, synchronised inside as the clocks cell does
   input  logic       rst_n,
   input  logic       rotate,
   output logic [2:0] code,
@@ -119,6 +120,7 @@ module ludem_model #(
 
   logic [6:0] decision = 7'd0;
   logic [6:0] selection;
+  logic reset_n;
 
   // noise sources
   integer state = seed;
@@ -133,10 +135,17 @@ module ludem_model #(
   real flicker_drive[0:FLICKER_POLES-1];
   real flicker[0:FLICKER_POLES-1];
 
+  // one reset for the integrators and the logic, released on a rise of phi1
+  reset_synchroniser synchroniser (
+    .phi1   (phi1),
+    .rst_n  (rst_n),
+    .reset_n(reset_n)
+  );
+
   // the logic registers the decisions as phi1 rises, and the DAC bits follow
   dwa logic_core (
     .phi1  (phi1),
-    .rst_n (rst_n),
+    .rst_n (reset_n),
     .rotate(rotate),
     .raw   (decision),
     .dac   (selection),
@@ -284,6 +293,15 @@ module ludem_model #(
     q_v = 0.0;
   end
 
+  // integrators held at VCM
+  always @(negedge reset_n) begin
+    out1_p = 0.0;
+    out1_n = 0.0;
+    out2 = 0.0;
+    i1_v = 0.0;
+    q_v = 0.0;
+  end
+
   // phi1: units sample the input, Cs2 samples I1
   always @(negedge phi1e) begin : phase1
     real extra_v;
@@ -318,6 +336,10 @@ module ludem_model #(
 
     if (phase2_rise_ns < 0.0) $fatal(1, "phi2e fell before it rose");
     time_s = 1.0e-9 * ($realtime - phase2_rise_ns);
+
+    // phi2 is stopped while reset is held
+    if (reset_n !== 1'b1) disable phase2;
+
     if ($isunknown(selection)) begin
       $error("DAC selection unknown at %0t, the integrators hold", $realtime);
       disable phase2;

@@ -32,6 +32,7 @@ module ludem_tb #(
   localparam integer PHI2E_FALL = 117500;
   localparam integer PHI2_FALL = 119500;
   localparam integer LEAD = 2000;
+  localparam integer RELEASE = 100000;
   localparam real PERIOD_S = 125.0e-9;
   localparam real FULL_SCALE_V = 0.8;
   localparam real VCM_V = 0.9;
@@ -106,10 +107,10 @@ module ludem_tb #(
     if (record == 0) $fatal(1, "cannot write %s", record_file);
     $fdisplay(record, (replay_cycles > 0) ? "cycle code i1_v q_v decided" : "cycle code i1_v q_v");
 
-    // the reset must see a falling edge
+    // The pin falls before the first phi1 and rises inside phi2 of cycle 0, as in the
+    // transistor rig, so both integrators and the logic are released as cycle 1 begins.
     #1000 rst_n = 1'b0;
-    #(PERIOD / 2 - 1000) rst_n = 1'b1;
-    #(PERIOD / 2 - LEAD);
+    #(PERIOD - 1000 - LEAD);
 
     for (int n = 0; n < total; n++) begin
       // held input for this cycle's sampling instant
@@ -125,6 +126,9 @@ module ludem_tb #(
 
       phi1 = 1'b1;
       phi1e = 1'b1;
+      if (n == 0) fork
+        #RELEASE rst_n = 1'b1;
+      join_none
       #1000;
       if (n == start_cycle) dut.load_state(start_i1_v, start_q_v);
       if (replay_cycles > 0 && n > 0) dut.load_state(replay_i1_v[n - 1], replay_q_v[n - 1]);

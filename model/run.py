@@ -14,7 +14,7 @@ import spectrum
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
-SOURCES = [HERE / "ludem_tb.sv", HERE / "ludem.sv", ROOT / "rtl" / "dwa.sv"]
+SOURCES = [HERE / "ludem_tb.sv", HERE / "ludem.sv", HERE / "reset_synchroniser.sv", ROOT / "rtl" / "dwa.sv"]
 PARAMETER_FILE = "model_parameters.svh"
 RECORD_FILE = "record.txt"
 RAW_FILE = "start.hex"
@@ -25,6 +25,8 @@ RUN_TIMEOUT_S = 1200
 FULL_SCALE_V = 0.8
 VCM_V = 0.9
 UNITS = 7
+# the first cycle whose code is a registered decision, as on the transistors
+FIRST_DECISION = 2
 TONE_BIN = 61
 RECORD = 2**15
 TONE_FS = 10 ** (-3 / 20)
@@ -270,6 +272,9 @@ def _defines(stim, vdda_v):
         if not isinstance(start, dict) or set(start) != {"raw", "i1_v", "q_v"}:
             raise ValueError("stimulus start needs exactly raw, i1_v and q_v")
         raw = _words(start["raw"], "start")
+        if len(raw) <= FIRST_DECISION:
+            raise ValueError(f"a start needs raw bits up to cycle {FIRST_DECISION} at least, "
+                             "because the logic is in reset at the edges before it")
         for name in ("i1_v", "q_v"):
             if not math.isfinite(float(start[name])):
                 raise ValueError(f"stimulus start {name} is not a number")
@@ -347,17 +352,23 @@ def run(parameters, stimulus, folder, sources=()):
     phi1e falls. A record row holds the code registered at the start of the cycle and
     I1 and Q (differential volts) at the end of its phi2, the Q on which the next
     cycle's code is decided.
-    
-    A start replays a transistor run. With N = len(raw) - 1, the raw bits registered
-    at the phi1 edges that start cycles 0 to N are forced to raw[0] to raw[N] (7-bit
-    words, bit j from comparator j), so that the DWA pointer takes the same path.
+
+    As on the transistor rig, rst_n is low from before cycle 0 and rises inside phi2 of
+    cycle 0. The synchronised reset then holds both integrators at 0 through cycle 0
+    and releases them and the logic at the edge of cycle 1, at which the logic is still
+    in reset. Cycles 0 and 1 read code 3 with the pointer at unit 0, the first
+    integration is cycle 1's phi2, and cycle 2's code is the first registered decision.
+
+    A start replays a transistor run. With N = len(raw) - 1, at least 2, the raw bits
+    registered at the phi1 edges that start cycles 2 to N are forced to raw[2] to raw[N]
+    (7-bit words, bit j from comparator j), so that the DWA pointer takes the same path.
+    raw[0] and raw[1] are ignored, because the logic is in reset at those edges.
     The state at the start of cycle N is I1 as at the end of phi2 of cycle N - 1 and
     Q as it has settled by the end of the phi1 after it, loaded after the phi1 edge of
     cycle N. A record's Q is the value that the comparators see, which falls short of
     the settled Q by the unsettled share of its step. From the end of phi2 of cycle N the
     loop runs free, and codes from cycle N on are recorded (warmup_cycles is then
-    ignored). The logic is out of reset from the edge of cycle 0 on, so a transistor
-    run whose cycle-0 code comes from reset replays with raw[0] = 0.
+    ignored).
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -391,11 +402,12 @@ def replay(parameters, dc_fs, raw, i1_v, q_v, folder):
 
     raw, i1_v and q_v hold the transistor run's cycles 0 to N: the raw bits registered
     at the phi1 edge that starts each cycle, I1 at the end of its phi2, and Q as it has
-    settled by the end of the phi1 after it. Every
-    cycle's raw bits are forced, so the DWA pointer takes the transistor run's path,
-    and from cycle 1 on each cycle starts from I1 and Q of the cycle before. Row n of
-    the result (cycles 1 to N) holds the model's I1 and Q at the end of phi2 of cycle
-    n and the count of its comparator decisions, the code of cycle n + 1.
+    settled by the end of the phi1 after it. The raw bits of cycles 2 to N are forced,
+    so the DWA pointer takes the transistor run's path from the release of reset on
+    (those of cycles 0 and 1 are ignored, as run describes), and from cycle 1 on each
+    cycle starts from I1 and Q of the cycle before. Row n of the result (cycles 1 to N)
+    holds the model's I1 and Q at the end of phi2 of cycle n and the count of its
+    comparator decisions, the code of cycle n + 1.
     """
     stim = stimulus(dc_fs=dc_fs, replay={"raw": raw, "i1_v": i1_v, "q_v": q_v})
     return run(parameters, stim, folder)

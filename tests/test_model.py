@@ -21,9 +21,10 @@ def distinct_blocks():
     return blocks
 
 
-def forced_start(word, dc_fs):
-    # the frozen pointer selects units 0 up, from zero state
-    return run.stimulus(cycles=2, dc_fs=dc_fs, rotate=False, start={"raw": [word], "i1_v": 0.0, "q_v": 0.0})
+def forced_start(word, dc_fs, rotate=False):
+    # the frozen pointer selects units 0 up, from zero state at the first registered cycle
+    raw = [0] * run.FIRST_DECISION + [word]
+    return run.stimulus(cycles=2, dc_fs=dc_fs, rotate=rotate, start={"raw": raw, "i1_v": 0.0, "q_v": 0.0})
 
 
 def ideal_step(blocks, selected, dc_fs, gain=math.inf):
@@ -147,6 +148,28 @@ def test_dac_units_and_sides(folder, word, selected):
     assert i1[0] == pytest.approx(ideal_step(blocks, selected, 0.3), rel=1e-5)
 
 
+def test_reset_feeds_back_three_units_once(folder):
+    blocks = distinct_blocks()
+    stimulus = run.stimulus(warmup_cycles=0, cycles=3, dc_fs=0.3)
+    code, i1, q = run.run(run.parameters(blocks), stimulus, folder)
+    assert list(code[:2]) == [3, 3]
+    assert i1[0] == 0.0 and q[0] == 0.0
+    assert i1[1] == pytest.approx(ideal_step(blocks, {0, 1, 2}, 0.3), rel=1e-5)
+
+
+def test_pointer_leaves_reset_from_unit_three(folder):
+    blocks = distinct_blocks()
+    _, i1, _ = run.run(run.parameters(blocks), forced_start(0x0F, 0.3, rotate=True), folder)
+    assert i1[0] == pytest.approx(ideal_step(blocks, {3, 4, 5, 6}, 0.3), rel=1e-5)
+
+
+@pytest.mark.parametrize("raw", [[0x0F], [0x0F, 0x0F]])
+def test_start_inside_reset_fails(folder, raw):
+    stimulus = run.stimulus(cycles=2, start={"raw": raw, "i1_v": 0.0, "q_v": 0.0})
+    with pytest.raises(ValueError):
+        run.run(run.parameters(run.ideal_blocks()), stimulus, folder)
+
+
 def test_finite_gain(folder):
     blocks = distinct_blocks()
     blocks["ota1"].update(gain=10.0, swing_v=100.0)
@@ -186,7 +209,8 @@ SECOND = {"sample_gain": 1.03, "feedforward_gain": 1.79, "leak": 0.02, "offset_v
 
 def test_second_integrator_carries_its_settled_state(folder):
     blocks = dict(distinct_blocks(), integrator2=dict(SECOND))
-    stimulus = run.stimulus(cycles=3, dc_fs=0.3, rotate=False, start={"raw": [0x0F], "i1_v": 0.1, "q_v": 0.2})
+    raw = [0] * run.FIRST_DECISION + [0x0F]
+    stimulus = run.stimulus(cycles=3, dc_fs=0.3, rotate=False, start={"raw": raw, "i1_v": 0.1, "q_v": 0.2})
     _, i1, q = run.run(run.parameters(blocks), stimulus, folder)
 
     # settled Q runs the charge balance, the comparators see it short by the unsettled share
@@ -201,7 +225,8 @@ def test_second_integrator_carries_its_settled_state(folder):
 def test_second_integrator_stops_at_its_limit(folder):
     blocks = dict(distinct_blocks(), integrator2=dict(SECOND, sample_gain=3.0))
     blocks["ota2"]["limit_v"] = 0.25
-    stimulus = run.stimulus(cycles=1, dc_fs=0.0, rotate=False, start={"raw": [0x0F], "i1_v": 0.2, "q_v": 0.0})
+    raw = [0] * run.FIRST_DECISION + [0x0F]
+    stimulus = run.stimulus(cycles=1, dc_fs=0.0, rotate=False, start={"raw": raw, "i1_v": 0.2, "q_v": 0.0})
     _, _, q = run.run(run.parameters(blocks), stimulus, folder)
     assert q[0] == pytest.approx(0.25 * (1 - SECOND["unsettled_share"]), abs=1e-9)
 
@@ -214,7 +239,8 @@ def test_thresholds_decide_the_next_code(folder):
     stimulus = run.stimulus(warmup_cycles=0, cycles=400, tone_fs=0.5, tone_bin=3, record_length=400)
     code, _, q = run.run(run.parameters(blocks), stimulus, folder)
     thresholds = np.array(blocks["thresholds_v"])
-    assert np.array_equal(code[1:], np.sum(q[:-1, None] > thresholds, axis=1))
+    first = run.FIRST_DECISION
+    assert np.array_equal(code[first:], np.sum(q[first - 1 : -1, None] > thresholds, axis=1))
 
 
 @pytest.mark.parametrize("dc_fs", [0.5, -0.5])
