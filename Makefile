@@ -6,6 +6,7 @@ PYTHON_EXE ?= python3
 
 RTL_BUILD := build/rtl
 RTL := rtl/dwa.sv
+SYNCHRONISER := model/reset_synchroniser.sv
 
 .PHONY: logic logic-bench logic-cosim overload
 
@@ -15,9 +16,9 @@ $(RTL_BUILD)/dwa_cosim.vvp: rtl/dwa_cosim.sv $(RTL)
 	@mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -o $@ rtl/dwa_cosim.sv $(RTL)
 
-$(RTL_BUILD)/dwa_tb.vvp: tests/logic/dwa_tb.sv tests/logic/dwa_reference.svh $(RTL)
+$(RTL_BUILD)/dwa_tb.vvp: tests/logic/dwa_tb.sv tests/logic/dwa_reference.svh $(RTL) $(SYNCHRONISER)
 	@mkdir -p $(RTL_BUILD)
-	$(IVERILOG) -g2012 -grelative-include -Wall -o $@ tests/logic/dwa_tb.sv $(RTL)
+	$(IVERILOG) -g2012 -grelative-include -Wall -o $@ tests/logic/dwa_tb.sv $(SYNCHRONISER) $(RTL)
 
 # the logic on its own, then around the model with the pointer rotating and frozen
 LOGIC_FIGURES := reset_unknowns failures frozen_sfdr_loss_db

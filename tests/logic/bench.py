@@ -12,6 +12,8 @@ import spectrum  # noqa: E402
 MONITOR = ROOT / "tests" / "logic" / "dwa_monitor.sv"
 MISMATCH_SIGMA = 0.005
 MISMATCH_SEED = 1
+# the model's pin rises inside cycle 0, so the logic is in reset at the edges of cycles 0 and 1
+MODEL_RESET_CYCLES = 2
 
 
 def figures(text, names):
@@ -37,9 +39,12 @@ def model_bench(build, rotate):
     values = run.parameters(run.ideal_blocks(MISMATCH_SIGMA, MISMATCH_SEED))
     stimulus = run.stimulus(tone_fs=run.TONE_FS, rotate=rotate)
     code, _, _ = run.run(values, stimulus, folder, sources=[MONITOR])
-    result = figures((folder / "model.log").read_text(), ["model_cycles", "model_unknowns", "model_failures"])
+    names = ["model_cycles", "model_reset_cycles", "model_unknowns", "model_failures"]
+    result = figures((folder / "model.log").read_text(), names)
     if result["model_cycles"] != stimulus["warmup_cycles"] + stimulus["cycles"]:
         raise RuntimeError(f"the monitor saw {result['model_cycles']:.0f} cycles")
+    if result["model_reset_cycles"] != MODEL_RESET_CYCLES:
+        raise RuntimeError(f"the monitor saw the logic in reset at {result['model_reset_cycles']:.0f} edges")
     result["sfdr_dbc"] = spectrum.sfdr_dbc(spectrum.levels(code), run.TONE_BIN)
     return result
 

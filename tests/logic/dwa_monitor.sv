@@ -6,10 +6,12 @@ module dwa_monitor;
   int unsigned failures = 0;
   int unsigned unknowns = 0;
   int unsigned cycles = 0;
+  int unsigned reset_cycles = 0;
   int uses[7];
   int start = 0;
   int count_last = 0;
   int count;
+  bit resetting;
   logic [6:0] registered;
   logic [6:0] expected = 7'd0;
 
@@ -17,7 +19,10 @@ module dwa_monitor;
 
   initial for (int i = 0; i < 7; i++) uses[i] = 0;
 
-  always @(posedge ludem_tb.phi1) if (ludem_tb.rst_n === 1'b1) begin
+  // The logic follows the synchronised reset, which is still low at the edge that
+  // releases it.
+  always @(posedge ludem_tb.phi1) begin
+    resetting = (ludem_tb.dut.reset_n !== 1'b1);
     registered = ludem_tb.dut.decision;
     #1000;
     cycles++;
@@ -25,14 +30,19 @@ module dwa_monitor;
       unknowns++;
       failures++;
     end else begin
-      count = ones(registered);
+      if (resetting) begin
+        reset_cycles++;
+        reset_reference();
+      end else begin
+        count = ones(registered);
 
-      // the pointer advances modulo 7 while rotating and sits at unit 0 when frozen
-      start = ludem_tb.dut.rotate ? (start + count_last) % 7 : 0;
+        // the pointer advances modulo 7 while rotating and sits at unit 0 when frozen
+        start = ludem_tb.dut.rotate ? (start + count_last) % 7 : 0;
+      end
       expected = window(start, count);
       if (ludem_tb.dut.code !== 3'(count)) failures++;
       if (ludem_tb.dut.selection !== expected) failures++;
-      if (ludem_tb.dut.rotate) begin
+      if (ludem_tb.dut.rotate && !resetting) begin
         for (int i = 0; i < 7; i++) uses[i] += expected[i];
         if (use_spread() > 1) failures++;
       end
@@ -42,10 +52,11 @@ module dwa_monitor;
 
   // the selection holds through phi2
   always @(negedge ludem_tb.phi2e)
-    if (ludem_tb.rst_n === 1'b1 && cycles > 0 && ludem_tb.dut.selection !== expected) failures++;
+    if (cycles > 0 && ludem_tb.dut.selection !== expected) failures++;
 
   final begin
     $display("model_cycles = %0d", cycles);
+    $display("model_reset_cycles = %0d", reset_cycles);
     $display("model_unknowns = %0d", unknowns);
     $display("model_failures = %0d", failures);
   end

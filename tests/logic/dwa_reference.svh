@@ -1,3 +1,7 @@
+  // reset value of the logic
+  localparam logic [6:0] RESET_WINDOW = 7'b0000111;
+  localparam int RESET_COUNT = 3;
+
   function automatic int ones(input logic [6:0] value);
     int n = 0;
     for (int i = 0; i < 7; i++) n += value[i];
@@ -20,3 +24,11 @@
     end
     return high - low;
   endfunction
+
+  // The logic is still in reset at the edge that releases it, and the first phi2 after
+  // that edge uses units 0 to 2 with the pointer at 0.
+  task automatic reset_reference;
+    start = 0;
+    count = RESET_COUNT;
+    for (int i = 0; i < 7; i++) uses[i] = (i < RESET_COUNT);
+  endtask
