@@ -7,7 +7,8 @@ vdd vddd 0 {vddd}
 vp1 p1x 0 pulse(0 {vddd} 125n 1n 1n 56n 125n)
 rp1 p1x p1 100
 cp1 p1 0 20f
-vrst rstx 0 pwl(0 0 60n 0 61n {vddd})
+* the synchronised reset, released 1 ns after phi1 rises
+vrst rstx 0 pwl(0 0 126n 0 127n {vddd})
 rrst rstx rst_n 100
 crst rst_n 0 20f
 vrot rotx 0 pwl(0 {vddd} 1306n {vddd} 1307n 0)
@@ -59,7 +60,7 @@ ccode2 code2 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 2100n
+tran 0.1n 2225n
 wrdata build/rtl/dwa_cosim.dat v(p1) v(rst_n) v(rotate) v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(code0) v(code1) v(code2)
 .endc
 

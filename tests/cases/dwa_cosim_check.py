@@ -6,6 +6,11 @@ UNITS = 7
 MIN_CYCLES = 14
 MIN_FROZEN = 3
 
+# reset value: count 3 on units 0 to 2, pointer at unit 0
+RESET_COUNT = 3
+# the synchronised reset is released this soon after a rise of phi1
+RELEASE_WITHIN = 2.5e-9
+
 
 def load(path):
     with open(path) as handle:
@@ -39,22 +44,31 @@ def main(path):
     release = crossings(time, table["v(rst_n)"], level)
     if len(release) != 1:
         raise ValueError("reset is not released exactly once")
-    edges = [t for t in crossings(time, table["v(p1)"], level) if t > release[0] and t + 115e-9 < time[-1]]
+    rises = crossings(time, table["v(p1)"], level)
+    before = rises[rises < release[0]]
+    if len(before) == 0 or release[0] - before[-1] > RELEASE_WITHIN:
+        raise ValueError("reset is not released just after a rise of phi1")
+    edges = [t for t in rises if t > release[0] and t + 115e-9 < time[-1]]
 
     if len(edges) < MIN_CYCLES:
         raise ValueError(f"only {len(edges)} phi1 cycles after reset")
     failures = 0
 
-    # defined and cleared between reset release and the first phi1
-    for at in (release[0] + 5e-9, edges[0] - 2e-9):
-        levels = [sample(table, f"v(b{k})", at) for k in range(UNITS)]
-        levels += [sample(table, f"v(code{k})", at) for k in range(3)]
-        if any(v > 0.2 * level for v in levels):
+    # reset value while reset is held, at the edge that releases it, and up to the next phi1
+    reset_value = [k < RESET_COUNT for k in range(UNITS)]
+    for at in (before[-1] - 20e-9, release[0] - 0.2e-9, release[0] + 5e-9, edges[0] - 2e-9):
+        dac = [sample(table, f"v(b{k})", at) for k in range(UNITS)]
+        code = [sample(table, f"v(code{k})", at) for k in range(3)]
+        got = [bool(v > level) for v in dac]
+        value = sum(int(v > level) << k for k, v in enumerate(code))
+        if any(abs(v - level) < 0.4 * level for v in dac + code) or got != reset_value or value != RESET_COUNT:
             failures += 1
-            print(f"outputs not cleared at {at * 1e9:.1f} ns after reset")
+            print(f"at {at * 1e9:.1f} ns in or after reset: b6..b0 {word(got)} code {value}, "
+                  f"expected {word(reset_value)} code {RESET_COUNT}")
 
+    # the first registering edge advances the pointer from unit 0 by the reset count
     pointer = 0
-    last = 0
+    last = RESET_COUNT
     seen_wrap = False
     frozen = 0
     for edge in edges:
