@@ -10,6 +10,10 @@ set phi2e_fall 117.5
 set decision_slow 3.0
 set decision_fast 0.9
 
+# release of the synchronised reset after phi1 rises, assumed until the clocks cell is measured
+set reset_release_early 0.4
+set reset_release_late 2.0
+
 # each DAC bit drives fourteen units, each with a 0.42/0.84 inverter, a 2/0.15 nfet and
 # an 8/0.35 pfet gate (about 30 fF), plus the wire across the array
 set dac_load 0.5
@@ -25,10 +29,15 @@ set_timing_derate -late 1.05
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 
-# raw bits, rst_n and any static control arrive with the comparator decision
-set inputs [delete_from_list [all_inputs] [get_ports phi1]]
+# raw bits and any static control arrive with the comparator decision
+set inputs [delete_from_list [all_inputs] [get_ports {phi1 rst_n}]]
 set_input_delay -clock phi1 -max [expr {$phi2e_fall + $decision_slow}] $inputs
 set_input_delay -clock phi1 -min [expr {$phi2e_fall + $decision_fast}] $inputs
+
+# rst_n asserts asynchronously, so only its release is timed, by the recovery and
+# removal checks of the registers against the rise of phi1 that it follows.
+set_input_delay -clock phi1 -rise -max $reset_release_late [get_ports rst_n]
+set_input_delay -clock phi1 -rise -min $reset_release_early [get_ports rst_n]
 
 # outputs settle before phi2 rises and may change once phi2e has fallen
 set_output_delay -clock phi1 -max [expr {$period - $phi2_rise}] [all_outputs]

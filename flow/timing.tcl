@@ -19,6 +19,7 @@ set paths [file rootname $::env(TIMING_REPORT)]_paths.rpt
 report_checks -path_delay max -format full_clock_expanded -fields {slew cap fanout} -digits 3 > $paths
 report_checks -path_delay min -format full_clock_expanded -fields {slew cap fanout} -digits 3 >> $paths
 report_check_types -max_slew -max_capacitance -max_fanout -violators >> $paths
+report_check_types -recovery -removal -verbose >> $paths
 report_parasitic_annotation -report_unannotated >> $paths
 set clean [check_setup -verbose >> $paths]
 
