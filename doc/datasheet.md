@@ -40,7 +40,7 @@ The period starts at the rise of phi1. phi1 is high from 0 to 57 ns and phi2 fro
 | phi2e falls | charge frozen on Ci1 and Ci2, comparators decide and hold until phi2e rises |
 | phi1 rises | logic registers the raw decisions and advances the pointer by the count last applied, and the new bits select each unit's reference |
 
-The logic is timed in the `flow` bench, which takes `rtl/dwa.sv` through the kit's stock OpenROAD flow on sky130hd (`flow/config.mk`, `flow/dwa.sdc`) and times the routed design at each corner alone with a 5% derate. phi1 is the clock at 125 ns. The raw bits arrive 117.5 ns plus the comparator decision after phi1 rises, between 118.4 and 120.5 ns (see the comparators below), and the DAC bits and code must settle before phi2 rises at 62.5 ns, each DAC bit with 0.5 pF of unit drivers.
+The logic is timed in the `flow` bench, which takes `rtl/dwa.sv` through the kit's stock OpenROAD flow on sky130hd (`flow/config.mk`, `flow/dwa.sdc`) and times the routed design at each corner alone with a 5% derate. phi1 is the clock at 125 ns. The raw bits arrive 117.5 ns plus the comparator decision after phi1 rises, between 118.4 and 120.5 ns (see the comparators below), and the DAC bits and code must settle before phi2 rises at 62.5 ns, each DAC bit with 0.5 pF of unit drivers. rst_n is the synchronised reset of the clocks cell, which asserts asynchronously and is taken to release 0.4 to 2.0 ns after phi1 rises, so only its release is timed, by the registers' recovery and removal checks.
 
 | Corner | Liberty | Setup slack (ns) | Hold slack (ns) |
 |---|---|---|---|
@@ -77,14 +77,14 @@ The bias core cascodes both PMOS from one gate, with vbp taken below the second 
 
 ## Real-number model
 
-`model/ludem.sv` (module `ludem_model`) is a real-number SystemVerilog model of the modulator for the chip's simulations. It instantiates the same `rtl/dwa.sv` as the transistor-level runs and follows the loop phase by phase. When phi1e falls the units hold the input and Cs2 holds I1. When phi2e falls each side's charge is balanced on Ci1 with the summing node at the output over the OTA gain, the step is settled by a slew-limited start and a first-order tail over the time that phi2e was high, and the gain falls with the output level (to half at the OTA's swing) until the output stops at its limit, where the gain has fallen to a tenth. The second integrator follows its clocked block run: the settled Q obeys Q[n] = (1 - leak) Q[n-1] + a2 I1[n-1] + a1 (I1[n] - I1[n-1]) + c, and the comparators decide on Q short of that step by the measured unsettled share. The logic registers the decisions at the next rise of phi1. It runs in Icarus Verilog 13 (`iverilog -g2012`), and one record of 2^15 cycles takes about 4 s of one core without noise and 8 to 9 s with it.
+`model/ludem.sv` (module `ludem_model`) is a real-number SystemVerilog model of the modulator for the chip's simulations. It instantiates the same `rtl/dwa.sv` as the transistor-level runs and follows the loop phase by phase. When phi1e falls the units hold the input and Cs2 holds I1. When phi2e falls each side's charge is balanced on Ci1 with the summing node at the output over the OTA gain, the step is settled by a slew-limited start and a first-order tail over the time that phi2e was high, and the gain falls with the output level (to half at the OTA's swing) until the output stops at its limit, where the gain has fallen to a tenth. The second integrator follows its clocked block run: the settled Q obeys Q[n] = (1 - leak) Q[n-1] + a2 I1[n-1] + a1 (I1[n] - I1[n-1]) + c, and the comparators decide on Q short of that step by the measured unsettled share. The logic registers the decisions at the next rise of phi1. The model's rst_n is the reset pin, and `model/reset_synchroniser.sv` stands for the synchroniser of the clocks cell: it asserts the reset as soon as rst_n falls and releases it just after the next rise of phi1 with rst_n high, so the logic is still in reset at that edge. While the reset is held both integrators sit at 0, phi2 integrates nothing and the logic reads a count of 3 with the pointer at unit 0, so the first phi2 after a release feeds back the middle level of units 0 to 2. The model's testbench releases rst_n 100 ns into cycle 0, as the transistor-level benches do, so cycles 0 and 1 read code 3, the first integration is in cycle 1 and cycle 2 carries the first registered decision. It runs in Icarus Verilog 13 (`iverilog -g2012`), and one record of 2^15 cycles takes about 4 s of one core without noise and 8 to 9 s with it.
 
 | Port | Direction | Description |
 |---|---|---|
 | vinp, vinn | input, real | input voltages (V), sampled when phi1e falls |
 | vdda | input, real | analog supply (V), whose deviation from `vdda_nominal_v` reaches the first integrator through `vdda_coupling_v_per_v` |
 | phi1, phi1e, phi2, phi2e | input | the four phases |
-| rst_n | input | logic reset, active low |
+| rst_n | input | reset pin, active low, synchronised to phi1 inside the model |
 | rotate | input | 1 for DWA, 0 to hold the pointer at unit 0 |
 | code[2:0] | output | registered count, as on the transistor-level circuit |
 | i1_v, q_v | output, real | differential outputs of both integrators at the end of phi2 (V) |
@@ -189,19 +189,21 @@ The plots below are drawn by `benches/plot_model.py` (`make plots`) from the tt 
 
 `make overload` runs the model bench's block runs at the four corners and then, at each, DC inputs of 0.1 to 0.9 FS of both signs for 2000 cycles and bursts of +1.5 and -1.5 FS for 64 cycles. A DC input counts as stable when the mean code tracks it within 0.5% FS and I1 stays inside OTA1's swing. After a burst the loop counts as back in regulation once I1 and Q stay within 1.2 times their largest magnitudes over the stable DC inputs and every mean of 16 codes lies within 1/7 FS of the input. Every corner was stable to 0.9 FS, and regulation returned within 4 cycles at tt, ss_cold and ff_cold and within 3 at ss_hot (model, `make overload` on the submitted tree).
 
-The agreement row replays each transistor-level DC run in the model. The model starts at cycle 16 from the transistor run's I1 and settled Q at the end of the previous cycle, with the DWA pointer replayed by forcing the raw bits of cycles 0 to 16 to the thermometer of the recorded codes. Its unit capacitances, thresholds and OTA gains come from block runs in the same run folder, while settling, noise and supply coupling are ideal. Both records are compared on a triangular (sinc2) weighted mean of the same 64 codes (cycles 16 to 79).
+The agreement row replays each transistor-level DC run in the model. The model starts at cycle 16 from the transistor run's I1 and settled Q at the end of the previous cycle, with the DWA pointer replayed by forcing the raw bits of cycles 2 to 16 to the thermometer of the recorded codes (the logic is in reset at the edges of cycles 0 and 1). Its unit capacitances, thresholds and OTA gains come from block runs in the same run folder, while settling, noise and supply coupling are ideal. Both records are compared on a triangular (sinc2) weighted mean of the same 64 codes (cycles 16 to 79).
 
 The sinc2 mean of any stable second-order loop equals its input to O(1/N^2), so the agreement row cannot tell a wrong model from a right one. The replay rows can. In each of the 64 cycles the model that the sndr row uses (noise off, every block run of the same command) starts from the transistors' raw bits, I1 and settled Q of the cycle before, and its next code, I1 and Q are compared with the transistors'. `tests/test_replay_cases.py` applies four wrong models to two recorded runs of the repaired circuit (`tests/cases/record_replay.py`, ss_hot at +0.5 FS and tt at 0 FS), and every case but one fails the replay limits:
 
 | Replayed model | ss_hot, +0.5 FS: codes, I1, Q (mV rms) | tt, 0 FS: codes, I1, Q (mV rms) |
 |---|---|---|
 | as built | 64, 0.50, 2.51 | 64, 0.22, 1.12 |
-| one unit 1.5 times too large | 45, 25.6, 45.1 | 38, 29.7, 55.4 |
+| one unit 1.5 times too large | 45, 25.6, 45.5 | 38, 29.7, 55.4 |
 | every threshold doubled | 2, 0.50, 2.51 | 64, 0.22, 1.12 (listed miss) |
 | Cs2 doubled | 50, 0.50, 32.5 | 64, 0.22, 38.2 |
 | c1 halved | 45, 29.2, 49.6 | 63, 29.5, 54.4 |
 
 At 0 FS the loop toggles between codes 3 and 4 on the middle threshold, which sits near 0 V, so doubling every threshold changes no decision there. That case stays in the tests as an expected failure.
+
+Both runs were recorded before the logic shared the integrators' reset, when it reset to a count of 0 and registered its first decision (a count of 4) at cycle 1. Their pointer therefore stands one unit ahead of the model's from cycle 2 on, which changes only the row of the large unit among the replayed cycles 16 to 79.
 
 At tt the -3 dBFS tone at 62.5 kHz is fitted within 0.34 %FS of its input amplitude, and the supply power is 1.135 mW (limit 2.5 mW, design target 1.2 mW), against 1.72 mW before OTA2 was halved and the comparator filters lightened. Part of the fitted gain is the signal transfer function itself, 2z^-1 - z^-2, which is 0.24% high at that frequency. The tone deck steps at 2 ns like the DC runs. Two `signoff sim` runs of the deck at tt on one earlier state of the circuit (before OTA2's cascode gate was returned to its first level), one at 0.2 ns and one at 2 ns, gave 0.357 and 0.359 %FS and 1.807 mW in both, so neither row needs the finer step.
 
