@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the specification, the plan and the locked limits. They worked concrete cases through it by hand and reported only faults that they could show. A second reading of the plan later added three cases (rows 11 to 13), and the first transistor-level cut and the review of its landing added rows 14 to 21. Each row gives the failing case, its severity, the fix and the test or run that covers it. The real-number model and the logic's flow, built last, added row 22. A review of the signed-off design, which read the netlists, the layouts with their extraction and the model and reran parts of them, gave row 22 its fix and added rows 23 to 36.
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the specification, the plan and the locked limits. They worked concrete cases through it by hand and reported only faults that they could show. A second reading of the plan later added three cases (rows 11 to 13), and the first transistor-level cut and the review of its landing added rows 14 to 21. Each row gives the failing case, its severity, the fix and the test or run that covers it. The real-number model and the logic's flow, built last, added row 22. A review of the signed-off design, which read the netlists, the layouts with their extraction and the model and reran parts of them, gave row 22 its fix and added rows 23 to 36. A review of the repaired design, which reran the modulator at tt with the release of reset moved, added row 37.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +192,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - minor
      - None yet. A replica of larger area (its PMOS source sets most of the spread) would narrow it at some power. The outer thresholds, which the model takes from each sample's block runs, moved with it and every sample kept its SFDR above 86 dBc.
      - Printed by the ``model`` bench in every sample as ``q_cm_error_mv``. The project row ``q_common_mode`` holds the corners only.
+   * - 37
+     - The integrators and the logic left reset at different edges. The ``clocks`` cell sampled rst_n with a latch transparent while phi1 was high, but the logic was cleared by the raw rst_n to zero bits, so a release inside phi1 freed the integrators at once while the logic still held its reset value, and the first phi2 fed back -1 FS on top of the input (at 0.5 FS and tt, I1 596 mV and Q 1273 mV against 142 and 312 mV for a release inside phi2). A short rst_n pulse that missed phi1 cleared the pointer and bits in the middle of phi2 while the integrators were never held.
+     - serious
+     - One reset domain: a flip-flop in ``clocks`` clocked by the rise of phi1 with rst_n as its clear asserts hold at once and releases it a few nanoseconds after the first rise of phi1 that finds rst_n high. hold holds both integrators, stops phi2 and phi2e and resets the logic, whose bits reset to a count of 3 from unit 0, so the first phi2 after any release feeds back -1/7 FS.
+     - Project rows ``release_count`` and ``release_excursion`` (``reset_release`` bench, +0.9 FS, release 30 and 100 ns into a cycle, every corner). The same bench on the previous circuit gave a release 0.75 ns after the pin, no phi1 edge, DAC count 0 and I1 at 0.83 V. ``make reset`` records both instants at +-0.9 FS and 20 ns pulses inside phi1 and phi2, and the logic bench releases reset in every phase through a model of the synchroniser.

@@ -10,9 +10,11 @@ set phi2e_fall 117.5
 set decision_slow 3.0
 set decision_fast 0.9
 
-# release of the synchronised reset after phi1 rises, assumed until the clocks cell is measured
-set reset_release_early 0.4
-set reset_release_late 2.0
+# release of the synchronised reset after phi1 rises, from the reset_release bench
+# hold_b crosses half supply 3.9 ns (ff_cold) to 7.6 ns (ss_cold) after phi1 does at the
+# pin, and the logic's phi1 follows the pin by up to 0.4 ns, each rounded outward.
+set reset_release_early 3.5
+set reset_release_late 8.0
 
 # each DAC bit drives fourteen units, each with a 0.42/0.84 inverter, a 2/0.15 nfet and
 # an 8/0.35 pfet gate (about 30 fF), plus the wire across the array
