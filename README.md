@@ -18,12 +18,12 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices, and 
 
 ## Results
 
-The figures below come from CI run 11 recorded under Cost, which ran `signoff run` on `signoff/ludem.toml` at the corners tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), and on `signoff/ota1.toml` and `signoff/dac.toml` at the same corners. OTA1 and the DAC were simulated from their extracted layouts in every bench, and the other blocks from their schematics with estimated wire loads. The model's rows take their parameters from block runs of the same configuration at each corner and sample. Every modulator run starts from the reset state, with no initial condition and no bench-only path on the product's nodes.
+The figures below come from CI run 13 recorded under Cost, which ran `signoff run` on `signoff/ludem.toml` at the corners tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), and on `signoff/ota1.toml` and `signoff/dac.toml` at the same corners. OTA1 and the DAC were simulated from their extracted layouts in every bench, and the other blocks from their schematics with estimated wire loads. The model's rows take their parameters from block runs of the same configuration at each corner and sample. Every modulator run starts from the reset state, with no initial condition and no bench-only path on the product's nodes.
 
 | Row | Limit | Worst (where) | Range | Source |
 |---|---|---|---|---|
-| sndr: -3 dBFS tone at bin 61 of 2^15 codes | at least 70 dB | 76.13 dB (tt) | 76.13 to 77.11 dB | model |
-| sfdr: the same tone, ten mismatch samples at tt | at least 76 dBc | 86.05 dBc (tt sample 2) | 86.05 to 89.10 dBc | model |
+| sndr: -3 dBFS tone at bin 61 of 2^15 codes | at least 70 dB | 76.37 dB (tt) | 76.37 to 76.73 dB | model |
+| sfdr: the same tone, ten mismatch samples at tt | at least 76 dBc | 84.76 dBc (tt sample 10) | 84.76 to 91.54 dBc | model |
 | model_agreement: sinc2-weighted mean code against the transistors | at most 0.5 %FS | 0.19 %FS (ff_cold, +-0.5 FS) | 0 to 0.19 %FS | model and transistors |
 | dc_accuracy: mean of 64 codes against the DC input (-0.5, 0, +0.5 FS) | at most 2 %FS | 0.45 %FS (ff_cold, +-0.5 FS) | 0.00 to 0.45 %FS | extracted ota1 and dac |
 | tone_gain: fitted amplitude of the -3 dBFS tone against the input | at most 2 %FS | 0.34 %FS (tt) | tt only | extracted ota1 and dac |
@@ -36,26 +36,30 @@ The figures below come from CI run 11 recorded under Cost, which ran `signoff ru
 | psrr: VDDA to the first integrator at 100 kHz, 10 mismatch samples at tt | at least 55 dB | 68.5 dB (tt sample 5) | 68.5 to 92.5 dB | extracted ota1 and dac |
 | startup: bias within 5% after the supplies ramp | at most 10 us | 1.25 us (ss_cold) | 1.01 to 1.25 us | schematic bias, extracted ota1 as load |
 | logic_reset: unknown outputs after reset | 0 | 0 | | Icarus |
-| logic_bench: use counts, contiguity and code, logic alone and around the model | 0 failures | 0 | | Icarus |
-| frozen_pointer: SFDR lost with the pointer held, seven units at 0.5% sigma | at least 6 dB | 14.16 dB | | model |
+| logic_bench: use counts, contiguity and code, logic alone with releases of reset in every phase, and around the model | 0 failures | 0 | | Icarus |
+| frozen_pointer: SFDR lost with the pointer held, seven units at 0.5% sigma | at least 6 dB | 16.69 dB | | model |
 | flow_routing: detailed-route violations | 0 | 0 | | OpenROAD, sky130hd |
-| flow_setup: worst setup slack at slow and fast, 5% derate | at least 0 ns | 4.073 ns | | OpenROAD, sky130hd |
-| flow_hold: worst hold slack at slow and fast, 5% derate | at least 0 ns | 0.486 ns | | OpenROAD, sky130hd |
-| sndr_stretch (stretch, gates nothing) | at least 74 dB | 76.13 dB (tt), met | 76.13 to 77.11 dB | model |
-| ripple_spur (stretch): 50 mV of VDDA ripple at 100 kHz, above the floor | at most -80 dBFS | -91.86 dBFS (tt sample 2) | -97.33 to -91.86 dBFS | model |
+| flow_setup: worst setup slack at slow and fast, 5% derate | at least 0 ns | 4.063 ns | | OpenROAD, sky130hd |
+| flow_hold: worst hold and removal slack at slow and fast, 5% derate | at least 0 ns | 0.474 ns | | OpenROAD, sky130hd |
+| sndr_stretch (stretch, gates nothing) | at least 74 dB | 76.37 dB (tt), met | 76.37 to 76.73 dB | model |
+| ripple_spur (stretch): 50 mV of VDDA ripple at 100 kHz, above the floor | at most -80 dBFS | -88.51 dBFS (tt sample 2) | -98.02 to -88.51 dBFS | model |
 | q_common_mode (project): Q's common mode against VCM | within 5 mV | 2.44 mV (ss_cold) | -0.13 to 2.44 mV | schematic ota2, comparators |
 | power_target (project): VDDA plus VDDD with the tone | at most 1.2 mW | 1.135 mW (tt) | tt only | extracted ota1 and dac |
-| model_replay (project): next codes of 64 one-cycle replays that match | at least 48 | 60 (ff_cold, +-0.5 FS) | 60 to 64 | model and transistors |
-| model_replay_i1 (project): I1 after each replayed cycle, rms | at most 2 mV | 0.80 mV (ff_cold, -0.5 FS) | 0.22 to 0.80 mV | model and transistors |
-| model_replay_q (project): settled Q after each replayed cycle, rms | at most 5 mV | 3.16 mV (ss_cold, +0.5 FS) | 0.59 to 3.16 mV | model and transistors |
+| release_count (project): DAC count in the first phi2 after reset is released 30 or 100 ns into a cycle, +0.9 FS | 3 or 4 | 3 | 3 at every corner and instant | extracted ota1 and dac |
+| release_excursion (project): I1's largest excursion in the 16 cycles after that release | at most 0.5 V | 0.473 V (ff_cold) | 0.464 to 0.473 V | extracted ota1 and dac |
+| model_replay (project): next codes of 64 one-cycle replays that match | at least 48 | 57 (ff_cold, +-0.5 FS) | 57 to 64 | model and transistors |
+| model_replay_i1 (project): I1 after each replayed cycle, rms | at most 2 mV | 0.80 mV (ff_cold, +0.5 FS) | 0.22 to 0.80 mV | model and transistors |
+| model_replay_q (project): settled Q after each replayed cycle, rms | at most 5 mV | 2.99 mV (ss_cold, +0.5 FS) | 0.59 to 2.99 mV | model and transistors |
 | ota1 phase_margin, OTA1 alone drawn | at least 60 deg | 89.3 deg (ff_cold) | 89.3 to 92.5 deg | extracted ota1 |
 | dac settling, the DAC alone drawn | at most 45 ns | 39.4 ns (ss_hot) | 22.5 to 39.4 ns | extracted dac |
 
-Every configuration ends SIGNOFF PASS and the pending list is empty. Both drawn blocks have zero DRC errors in the kit's KLayout deck and in Magic, and match their schematics in netgen. The sign-off does not run the kit's density or antenna rules on the drawn blocks, so those DRC figures exclude them. Neither block carries the kit's fill-obstruction layers, because Magic's extraction dropped most of the coupling under them (OTA1's inp from 27.48 to 11.20 fF with no conductor moved), so fill, its obstruction and the density rules are left to the chip's assembly. OTA1 covers 8133.5 um2 and the DAC 13078 um2. OTA1's extracted inputs differ by 0.02 fF and its outputs by 0.16 fF (`tests/test_layout.py`), and PSRR at 100 kHz at tt without mismatch is 109.94 dB with OTA1 and the DAC extracted and 119.07 dB from the schematics (`signoff sim signoff/ludem.toml psrr --corner tt --samples 0`, with and without `--schematic`, on the submitted tree).
+Every configuration ends SIGNOFF PASS and the pending list is empty. Both drawn blocks have zero DRC errors in the kit's KLayout deck and in Magic, and match their schematics in netgen. The sign-off does not run the kit's density or antenna rules on the drawn blocks, so those DRC figures exclude them. Neither block carries the kit's fill-obstruction layers, because Magic's extraction dropped most of the coupling under them (OTA1's inp from 27.48 to 11.20 fF with no conductor moved), so fill, its obstruction and the density rules are left to the chip's assembly. OTA1 covers 8133.5 um2 and the DAC 13078 um2. OTA1's extracted inputs differ by 0.02 fF and its outputs by 0.16 fF (`tests/test_layout.py`), and PSRR at 100 kHz at tt without mismatch is 109.94 dB with OTA1 and the DAC extracted and 119.07 dB from the schematics (`signoff sim signoff/ludem.toml psrr --corner tt --samples 0`, with and without `--schematic`, on the tree of CI run 11, before the reset synchroniser).
 
-The four planted faults were each caught by CI run 11: the bias start-up device removed (fails `startup`), Cs2 drawn at twice its area in int2_net (fails `sndr` at every corner through the clocked block run of the second integrator, 46.81 to 48.95 dB), the DWA pointer wrapping modulo 8 (fails `logic_bench`), and the folding-source buses drawn only between their lanes in the OTA1 layout script, which leaves the outer pair of each folding source without a via (fails LVS). The AC benches also print the level of the OTA summing nodes, which must lie within 50 mV of 0.5 V so that margins and PSRR are judged at the operating point (0.4997 to 0.5002 V).
+The four planted faults were each caught by CI run 13: the bias start-up device removed (fails `startup`), Cs2 drawn at twice its area in int2_net (fails `sndr` at every corner through the clocked block run of the second integrator, 47.37 to 49.16 dB), the DWA pointer wrapping modulo 8 (fails `logic_bench`), and the folding-source buses drawn only between their lanes in the OTA1 layout script, which leaves the outer pair of each folding source without a via (fails LVS). The AC benches also print the level of the OTA summing nodes, which must lie within 50 mV of 0.5 V so that margins and PSRR are judged at the operating point (0.4997 to 0.5002 V).
 
-Under mismatch Q's common mode is not held by a row. In the ten tt samples of the same run the model bench's OTA2 block run put it between -0.69 and +6.81 mV of VCM (samples 1 and 4 beyond 5 mV), because it follows the mismatch between OTA2's folding and source devices and the replica's. The `make powerup` run starts the whole modulator from 0 V supplies, and the loop regulates 8, 3, 11 and 9 cycles after the release of reset at tt, ss_hot, ss_cold and ff_cold, with the mean of 64 codes at 0.5 FS exactly except ff_cold (0.50446 FS). That run was made on the submitted circuits, outside CI.
+rst_n is synchronised in the `clocks` cell by a flip-flop clocked by the rise of phi1 and cleared by rst_n, whose output is the one reset of the integrators and the logic. It asserts within 0.6 to 1.4 ns of the fall of rst_n in any phase, and releases 3.9 to 7.6 ns after the first rise of phi1 that finds rst_n high (the release edge), so a pulse of any length resets both or neither. While reset is held the codes read 3 and the DAC bits select units 0 to 2, and the first phi2 after the release edge feeds back that count of 3, so a release inside phi1 no longer feeds back -1 FS on top of the input. On the circuit before the synchroniser the `reset_release` bench at tt released the integrators 0.75 ns after rst_n rose inside phi1, with a first count of 0 and I1 at 0.83 V. `make reset` (outside CI, on the submitted circuits) gives 18 or 19 cycles at +0.9 FS and 12 to 15 cycles at -0.9 FS from the release edge until Q stays within its steady range, whichever the release instant. A 20 ns pulse of rst_n inside phi1 or phi2 while the loop runs resets the logic to a count of 3 from unit 0 and holds the integrators until the next rise of phi1. A pulse inside phi2 holds them for only about 50 ns, which leaves up to 16.8 mV on I1 at ss_cold, so rst_n must stay low for a cycle (125 ns) to empty the integrators to within 1 mV. `make powerup`, with rst_n released 30 ns into a cycle (inside phi1), regulates 7, 1, 6 and 8 cycles after the release edge at tt, ss_hot, ss_cold and ff_cold, with the mean of 64 codes at 0.5 FS exactly except ss_cold (0.50446 FS).
+
+Under mismatch Q's common mode is not held by a row. In the ten tt samples of the same run the model bench's OTA2 block run put it between -0.69 and +6.81 mV of VCM (samples 1 and 4 beyond 5 mV), because it follows the mismatch between OTA2's folding and source devices and the replica's. The ripple spur stood above the ripple-free floor in one sample only (sample 2, -88.51 dBFS against a floor of -97.44 dBFS), and every other figure of the row is a bound below the floor.
 
 The datasheet gives every row at each corner, the model and its parameters, the noise budget beside the model's SNDR, and the curves: the model's spectrum and SNDR against input level, the DC transfer, PSRR against frequency and both layouts.
 
@@ -110,7 +114,8 @@ These recorded runs stay outside CI:
 | `make comparator` | the offsets of the outer and middle comparators over 30 mismatch samples at tt |
 | `make overload` | the model's block runs at the four corners, then DC inputs up to 0.9 FS and overload bursts in the model at each |
 | `make decision` | the comparators' decision time after phi2e falls at the four corners, which the flow's constraints take |
-| `make powerup` | the whole modulator from supplies, references and VCM ramped from 0 V in 1 us, with reset released 0.6 us after the ramp, at the four corners and 0.5 FS: the cycle at which the loop regulates and the mean of 64 codes after 16 settling cycles |
+| `make powerup` | the whole modulator from supplies, references and VCM ramped from 0 V in 1 us, with rst_n released 0.655 us after the ramp, 30 ns into a cycle (inside phi1), at the four corners and 0.5 FS: the cycle at which the loop regulates and the mean of 64 codes after 16 settling cycles |
+| `make reset` | the whole modulator at the four corners with reset released 30 ns (inside phi1) and 100 ns (inside phi2) into a cycle at +0.9 and -0.9 FS, and with 20 ns pulses of rst_n inside phi1 and phi2 while it runs at +0.9 FS: the release edge, the first count and its unit, I1 when released, and the cycle from which the loop regulates again |
 | `make transfer` | the transistor-level DC transfer at tt at six inputs between those of the dc_accuracy row |
 | `make flow` | the OpenROAD flow of the logic, as the `flow` bench runs it |
 | `make plots` | the datasheet's curves from the last sign-off run (`RUN=` another run's `spec` folder) and `make transfer`, and the two layout pictures |
@@ -124,9 +129,9 @@ Required tools, all on the design machine: `signoff` (the project's sign-off com
 | `circuit/` | one subcircuit a leaf cell, and the top level `ludem.spice` with the d_cosim logic |
 | `layout/` | the klayout.db scripts of ota1 and the DAC, the drawing module they share, the capacitance measurement of an extraction, and the picture script |
 | `rtl/` | `dwa.sv` and its d_cosim wrapper |
-| `model/` | the real-number model `ludem.sv`, its stimulus testbench, the runner, the spectrum measurement, the overload runs, the block runs that give the model its parameters with their decks, the `model` bench's driver and the readers of ngspice's output |
+| `model/` | the real-number model `ludem.sv` with its model of the reset synchroniser, its stimulus testbench, the runner, the spectrum measurement, the overload runs, the block runs that give the model its parameters with their decks, the `model` bench's driver and the readers of ngspice's output |
 | `flow/` | the OpenROAD flow configuration, constraints and scripts of the logic, and the driver that the `flow` bench runs |
-| `benches/` | ngspice benches named as in the locked limits and the rigs they include, the modulator driver, the readers of the modulator's records, the tone fit, the noise budget and the crossings configuration |
+| `benches/` | ngspice benches named as in the locked limits and the rigs they include, the release and recovery benches of the reset with the reading of the recovery runs, the modulator driver, the readers of the modulator's records, the tone fit, the noise budget and the crossings configuration |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `tests/` | unit tests of the measurements (tone fit, offset fit, spectrum, block runs, second-integrator fit, model, replay and DC mean, flow reports, extracted capacitance and OTA1's balance), the recorded replay cases with their generator, the logic testbench, the d_cosim check and the planted faults |
+| `tests/` | unit tests of the measurements (tone fit, offset fit, spectrum, block runs, second-integrator fit, model, replay and DC mean, recovery after reset, flow reports, extracted capacitance and OTA1's balance), the recorded replay cases with their generator, the logic testbench, the d_cosim check and the planted faults |
 | `doc/` | datasheet, design review, crossings, failure notes, the datasheet's curves with the scripts that draw them, and the layout pictures |

@@ -14,7 +14,7 @@ The points are `[[corner]]` entries in `benches/crossings.toml`, which includes 
 
 ## Results
 
-Every figure below comes from one run of the commands of `make crossings`, with `-j 1` in place of `-j 4` so that one simulation ran at a time, on the circuits, layouts and decks as they stand in the commit that carries this page's figures. It took 17 min 25 s of wall time and 17 min 31 s of CPU time (user plus sys), while other simulations shared the machine. That commit came before OTA1's input quad was redrawn point-symmetric and the DAC's summing exit was moved, so OTA1 and the DAC were extracted from their earlier layouts here. The redrawn blocks have been run at the four sign-off corners only.
+Every figure below comes from one run of the commands of `make crossings`, with `-j 1` in place of `-j 4` so that one simulation ran at a time, on the circuits, layouts and decks as they stand in the commit that carries this page's figures. It took 17 min 25 s of wall time and 17 min 31 s of CPU time (user plus sys), while other simulations shared the machine. That commit came before OTA1's input quad was redrawn point-symmetric and the DAC's summing exit was moved, so OTA1 and the DAC were extracted from their earlier layouts here. The redrawn blocks, and the clocks cell with its reset synchroniser, have been run at the four sign-off corners only.
 
 Every row with a limit is met at every point, and every testbench gave all its figures. Limits are the specification's.
 

@@ -21,7 +21,7 @@ The summing nodes of both integrators sit at VREFN (0.5 V) behind PMOS input pai
 | vinp, vinn | input | 0.9 V common mode, 0.8 V differential peak at 1 FS, driven through 1 kOhm each |
 | vrefp, vrefn, vcm | input | 1.3 V, 0.5 V and 0.9 V references |
 | phi1, phi1e, phi2, phi2e | input | non-overlapping 8 MHz phases at VDDD level, with early copies for bottom-plate sampling |
-| rst_n | input | reset, active low: clears the logic and holds both integrators in their reset state (see Reset) |
+| rst_n | input | reset, active low, asynchronous: asserted at once, released after the next rise of phi1, for both integrators and the logic (see Reset) |
 | code0, code1, code2 | output | count of the registered decision (0 to 7), valid from phi1 to the next phi1 |
 | rotate (logic) | input of `dwa` | pointer rotation (DWA) when high, pointer held at unit 0 when low; tied to VDDD inside `ludem`, and driven low only in the model's frozen-pointer run |
 | vdda | supply | analog supply, 1.62 V to 1.98 V |
@@ -40,18 +40,69 @@ The period starts at the rise of phi1. phi1 is high from 0 to 57 ns and phi2 fro
 | phi2e falls | charge frozen on Ci1 and Ci2, comparators decide and hold until phi2e rises |
 | phi1 rises | logic registers the raw decisions and advances the pointer by the count last applied, and the new bits select each unit's reference |
 
-The logic is timed in the `flow` bench, which takes `rtl/dwa.sv` through the kit's stock OpenROAD flow on sky130hd (`flow/config.mk`, `flow/dwa.sdc`) and times the routed design at each corner alone with a 5% derate. phi1 is the clock at 125 ns. The raw bits arrive 117.5 ns plus the comparator decision after phi1 rises, between 118.4 and 120.5 ns (see the comparators below), and the DAC bits and code must settle before phi2 rises at 62.5 ns, each DAC bit with 0.5 pF of unit drivers. rst_n is the synchronised reset of the clocks cell, which asserts asynchronously and is taken to release 0.4 to 2.0 ns after phi1 rises, so only its release is timed, by the registers' recovery and removal checks.
+The logic is timed in the `flow` bench, which takes `rtl/dwa.sv` through the kit's stock OpenROAD flow on sky130hd (`flow/config.mk`, `flow/dwa.sdc`) and times the routed design at each corner alone with a 5% derate. phi1 is the clock at 125 ns. The raw bits arrive 117.5 ns plus the comparator decision after phi1 rises, between 118.4 and 120.5 ns (see the comparators below), and the DAC bits and code must settle before phi2 rises at 62.5 ns, each DAC bit with 0.5 pF of unit drivers. The logic's rst_n is hold_b, the synchronised reset of the clocks cell. It asserts asynchronously, so only its release is timed, by the registers' recovery and removal checks, with the release taken 3.5 to 8.0 ns after phi1 rises (the `reset_release` bench gives 3.9 to 7.6 ns after phi1 crosses half supply at the pin, rounded outward by the 0.4 ns by which the logic's phi1 follows the pin).
 
 | Corner | Liberty | Setup slack (ns) | Hold slack (ns) |
 |---|---|---|---|
-| slow | sky130_fd_sc_hd__ss_n40C_1v60 | 4.073 | 1.454 |
-| fast | sky130_fd_sc_hd__ff_n40C_1v95 | 4.438 | 0.486 |
+| slow | sky130_fd_sc_hd__ss_n40C_1v60 | 4.063 | 1.455 |
+| fast | sky130_fd_sc_hd__ff_n40C_1v95 | 4.435 | 0.474 |
 
-The slacks are those of CI run 11. The worst setup path runs from rotate to the pointer register at the slow corner, within the 4.5 ns between the raw bits' latest arrival and the next rise of phi1. The kit has no view at 125 C, and at 1.60 V its -40 C cells are slower than its 100 C ones.
+The slacks are those of CI run 13. The release of rst_n has a removal slack of 2.496 ns at slow and 3.232 ns at fast and a recovery slack of 117.2 ns and 117.1 ns (the flow's timing reports of the same run). The worst setup path runs from rotate to the pointer register at the slow corner, within the 4.5 ns between the raw bits' latest arrival and the next rise of phi1. The kit has no view at 125 C, and at 1.60 V its -40 C cells are slower than its 100 C ones.
 
 ## Reset
 
-While rst_n is low the `clocks` cell holds phi2 and phi2e low and the two `reset` cells hold each OTA's outputs at VCM, its summing nodes at VREFN and its CMFB control node at its reference (vbn for OTA1, the replica for OTA2). The sense capacitors then hold exactly the charge of the settled loop, and no DAC charge reaches a held node. rst_n is sampled while phi1 is high, so reset begins and ends at a rise of phi1, and the loop starts from empty integrators in the next phi2. Every modulator bench starts from this state: its operating point is taken with rst_n low and reset is released 100 ns in, with no initial condition and no bench-only path on the product's nodes. After a start from 0 V supplies, reset must be released once the bias has started (the startup row, within 1.53 us of the start of a 1 us ramp).
+rst_n is the only asynchronous input. The `clocks` cell synchronises it with a flip-flop that is clocked by the rise of phi1 and cleared by rst_n, and that flip-flop's output (hold and its complement hold_b) is the one reset of the modulator: it holds both integrators through the `reset` cells, stops phi2 and phi2e, and resets the logic.
+
+| Event | Response |
+|---|---|
+| rst_n falls, in any phase | hold rises within about 1 ns. phi2 and phi2e stop, each OTA's outputs are held at VCM, its summing nodes at VREFN and its CMFB control node at its reference (vbn for OTA1, the replica for OTA2), and the logic is reset |
+| while reset is held | code reads 3, and the DAC bits select units 0 to 2 with the pointer at unit 0. phi1 goes on, so the units still sample the input, but no charge reaches a held node. The comparators go on deciding on the held Q, and the logic ignores them |
+| rst_n rises | nothing until the next rise of phi1 |
+| the first rise of phi1 that finds rst_n high (the release edge) | hold falls 3.9 to 7.6 ns later and releases the integrators and the logic together. The logic is still in reset at this edge |
+| the phi2 that follows | the DAC feeds back the count of 3 (-1/7 FS) on units 0 to 2, whatever the instant of the release |
+| the next rise of phi1 | the logic registers the first decision and the pointer moves to unit 3 |
+
+A pulse of rst_n of any length therefore resets the integrators and the logic together and ends at a rise of phi1. The sense capacitors hold exactly the charge of the settled loop while reset is held, so the loop starts from empty integrators with exact CMFB charges. The release of hold is delayed on purpose by an RC of res_high_po and MIM (assertion is not), so that the logic's flip-flops leave reset well past their removal time after the release edge and long before the next one. A release of rst_n within a few picoseconds of the rise of phi1 can leave the flip-flop undecided. It resolves within the 57 ns of phi1, long before phi2, and hold then falls after that edge or after the next.
+
+Every modulator bench takes its operating point with rst_n low and releases it 100 ns into cycle 0 (inside phi2), so the release edge begins cycle 1 and cycle 1's phi2 is the first integration, with no initial condition and no bench-only path on the product's nodes. After a start from 0 V supplies, reset must be released once the bias has started (the startup row, within 1.53 us of the start of a 1 us ramp at ss_cold).
+
+`make powerup` ramps the supplies, references, VCM and a 0.5 FS input from 0 V in 1 us and releases rst_n 0.655 us after the ramp, 30 ns into cycle 13 (inside phi1), so the release edge begins cycle 14. The loop regulates (both integrators' common modes within 5 mV of their final level and Q inside the quantizer's range) 7, 1, 6 and 8 cycles after the release edge at tt, ss_hot, ss_cold and ff_cold, and the mean of the 64 codes after 16 settling cycles is 0.5 FS exactly except at ss_cold (0.50446 FS). These runs were made on the submitted circuits, outside CI, and took 40 core-minutes for the four corners while other simulations shared the machine.
+
+The project rows `release_count` and `release_excursion` run the `reset_release` bench at every corner: the whole modulator from the reset state at +0.9 FS for 24 cycles, with rst_n released 30 ns into cycle 1 (inside phi1) and 100 ns into it (inside phi2). The DAC count of the first phi2 after the release must be 3 or 4, and I1's largest differential excursion in the 16 cycles after the release at most 0.5 V. Difference equations with c1 = 0.52 give about 0.43 V after a middle level and 0.76 V after -1 FS, which is beyond OTA1's swing. Both instants give the same waveform, because both are released at the rise of phi1 that begins cycle 2.
+
+| Release of reset, +0.9 FS (`reset_release`, CI run 13) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| count in the first phi2 after the release, at 30 / 100 ns | 3 / 3 | 3 / 3 | 3 / 3 | 3 / 3 |
+| I1's largest excursion in the 16 cycles after the release (V) | 0.470 | 0.464 | 0.467 | 0.473 |
+| hold released after phi1 rises at the pin (ns) | 5.06 to 5.08 | 6.53 to 6.54 | 7.57 | 3.88 to 3.89 |
+| I1 when released (mV) | 0.16 | 0.13 | 0.11 | 0.14 |
+| Q's largest excursion in the same cycles (V) | 1.68 | 1.44 | 1.59 | 1.88 |
+
+On the circuit before the synchroniser, the same bench at tt released the integrators 0.75 ns after rst_n rose inside phi1, the first phi2 fed back a count of 0 (-1 FS), and I1 reached 0.83 V (`signoff sim` of the bench on that tree, schematic clocks).
+
+`make reset` records longer runs at the four corners (`benches/reset_recovery.sp` with `benches/reset_recovery.py`, OTA1 and the DAC extracted, on the submitted circuits, outside CI). Reset is released 30 ns and 100 ns into cycle 1 at +0.9 and -0.9 FS, and the loop counts as regulating from the first cycle after which Q at the end of phi2 stays within the range that it spans over the last 12 cycles of the run, widened by one threshold step (114.3 mV). Both release instants gave the same figures to within 0.03 ns and 0.01 mV, so one column serves both.
+
+| Release of reset (`make reset`) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| hold released after phi1 rises (ns) | 5.08 | 6.53 | 7.57 | 3.89 |
+| first count, and the unit it starts at | 3, 0 | 3, 0 | 3, 0 | 3, 0 |
+| cycles until the loop regulates, +0.9 / -0.9 FS | 19 / 15 | 18 / 12 | 19 / 15 | 18 / 13 |
+| I1's largest excursion over the 38 cycles after the release, +0.9 / -0.9 FS (V) | 0.537 / 0.491 | 0.464 / 0.352 | 0.524 / 0.478 | 0.473 / 0.415 |
+
+At tt and ss_cold the largest excursion of the longer run falls outside the 16 cycles of the row. It is a transient of about 2 ns at the start of phi2 in the cycle where the loop leaves code 7 (cycle 21 at tt, 19 cycles after the release), when the units join the summing node. At +0.9 FS the loop holds code 7 for 18 cycles after the release, while I1 ramps down from its first step of 0.43 V and Q rises to OTA2's limit (1.4 to 1.9 V differential), so the recovery takes 18 or 19 cycles where the difference equations without that limit give 12 to 14.
+
+The same target then pulses rst_n low for 20 ns while the loop runs at +0.9 FS, 10 ns into cycle 40 (inside phi1) and 80 ns into it (inside phi2), after a release 100 ns into cycle 1.
+
+| 20 ns pulse of rst_n (`make reset`), inside phi1 / inside phi2 | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| hold asserted after rst_n falls (ns) | 0.83 / 0.90 | 1.12 / 1.22 | 1.27 / 1.38 | 0.64 / 0.70 |
+| release edge, and hold released after it (ns) | cycle 41, 5.09 / 5.07 | cycle 41, 6.52 / 6.48 | cycle 41, 7.56 / 7.51 | cycle 41, 3.87 / 3.88 |
+| I1 at the release (mV) | 0.16 / -1.30 | -0.82 / -9.88 | -0.81 / -16.8 | 0.14 / -0.09 |
+| first count, and the unit it starts at | 3, 0 / 3, 0 | 3, 0 / 3, 0 | 3, 0 / 3, 0 | 3, 0 / 3, 0 |
+| cycles until the loop regulates | 19 / 19 | 15 / 16 | 19 / 18 | 18 / 18 |
+
+Every pulse reset the logic (the count of 3 on units 0 to 2, from a pointer that was elsewhere) and held the integrators until the next rise of phi1. A pulse inside phi2 holds them for only about 50 ns, and at ss_cold I1 is then 16.8 mV short of empty when it is released. The `reset` cells' summing-node switches are of minimum size, so emptying Ci1 takes tens of nanoseconds at the slow corners. rst_n must therefore be held low for at least one cycle (125 ns) for the integrators to start from within 1 mV of empty, while a shorter pulse still resets the logic and releases both together.
+
 
 ## Blocks
 
@@ -66,7 +117,7 @@ While rst_n is low the `clocks` cell holds phi2 and phi2e low and the two `reset
 | comparator | StrongARM with signal and reference input pairs, 0.1 pF input filters (12 kOhm on the signal inputs, 1.2 kOhm on the reference inputs), kick-back cancellation, no SR latch | schematic |
 | reset | transmission gates that hold an OTA's outputs at VCM, its summing nodes at VREFN and its CMFB control node at its reference while reset is held, one for each integrator | schematic |
 | ladder | 28 res_high_po units between VREFP and VREFN, and a res_high_po from each tap to its comparators that brings every tap to 10.8 kOhm | schematic |
-| clocks | phase buffers, complements, the comparator clock, and a latch that samples rst_n while phi1 is high and stops phi2 and phi2e while reset is held | schematic |
+| clocks | phase buffers, complements, the comparator clock, and the reset synchroniser, whose output holds the integrators, stops phi2 and phi2e and resets the logic | schematic |
 | dwa (logic) | raw-bit register, ones count, pointer modulo 7 (held at unit 0 when rotate is low) and window, in SystemVerilog through d_cosim | Icarus |
 
 Every transmission gate pairs nfet_01v8_lvt with pfet_01v8_lvt (PMOS L of at least 0.35 um). A DAC unit selects its reference with its bit during phi1 and joins it to the bottom plate through its phase gate in phi2. The bit changes only early in phi1, so the brief overlap of the two select gates when it changes has settled long before any sampling edge.
@@ -125,12 +176,12 @@ The sign-off does not run the kit's density or antenna rules on the drawn blocks
 
 ## Results
 
-Every figure in this section comes from CI run 11 recorded in the README (`signoff run` on `signoff/ludem.toml`, `signoff/ota1.toml` and `signoff/dac.toml`), unless the text names another run. In the transistor-level benches OTA1 and the DAC were simulated from their extracted layouts and the other blocks from their schematics with estimated wire loads. The model's rows take their parameters from block runs of the same configuration, so their OTA1 and DAC figures come from the extraction too. Every modulator run starts from the reset state.
+Every figure in this section comes from CI run 13 recorded in the README (`signoff run` on `signoff/ludem.toml`, `signoff/ota1.toml` and `signoff/dac.toml`), unless the text names another run. In the transistor-level benches OTA1 and the DAC were simulated from their extracted layouts and the other blocks from their schematics with estimated wire loads. The model's rows take their parameters from block runs of the same configuration, so their OTA1 and DAC figures come from the extraction too. Every modulator run starts from the reset state.
 
 | Row | Limit | Worst (where) | Source |
 |---|---|---|---|
-| sndr: -3 dBFS tone at bin 61 of 2^15 codes, every noise source on | at least 70 dB | 76.13 dB (tt) | model |
-| sfdr: the same tone, ten mismatch samples | at least 76 dBc | 86.05 dBc (tt sample 2) | model |
+| sndr: -3 dBFS tone at bin 61 of 2^15 codes, every noise source on | at least 70 dB | 76.37 dB (tt) | model |
+| sfdr: the same tone, ten mismatch samples | at least 76 dBc | 84.76 dBc (tt sample 10) | model |
 | settling: first integrator to 0.1% after a full-scale DAC step | at most 45 ns | 40.1 ns (ss_hot) | transistors, extracted ota1 and dac |
 | phase_margin: OTA1 differential, integrating phase | at least 60 deg | 89.6 deg (ff_cold) | transistors, extracted ota1 and dac |
 | psrr: VDDA to I1 at 100 kHz, input-referred, ten mismatch samples | at least 55 dB | 68.5 dB (tt sample 5) | transistors, extracted ota1 and dac |
@@ -143,32 +194,34 @@ Every figure in this section comes from CI run 11 recorded in the README (`signo
 | startup: bias within 5% after the supplies ramp | at most 10 us | 1.25 us (ss_cold) | transistors, schematic bias |
 | model_agreement: sinc2-weighted mean code, model against transistors | at most 0.5 %FS | 0.19 %FS (ff_cold, +-0.5 FS) | model and transistors |
 | logic_reset: outputs unknown after reset | 0 | 0 | Icarus |
-| logic_bench: use counts, code, contiguous selection, both pointer modes | 0 failures | 0 | Icarus, logic and model |
-| frozen_pointer: SFDR lost with the pointer held, seven units at 0.5% sigma | at least 6 dB | 14.16 dB | model |
+| logic_bench: use counts, code, contiguous selection, both pointer modes, releases of reset in every phase | 0 failures | 0 | Icarus, logic and model |
+| frozen_pointer: SFDR lost with the pointer held, seven units at 0.5% sigma | at least 6 dB | 16.69 dB | model |
 | flow_routing: detailed-route violations | 0 | 0 | OpenROAD, sky130hd |
-| flow_setup: worst setup slack, slow and fast, 5% derate | at least 0 ns | 4.073 ns (slow) | OpenROAD, sky130hd |
-| flow_hold: worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.486 ns (fast) | OpenROAD, sky130hd |
-| sndr_stretch (gates nothing) | at least 74 dB | 76.13 dB (tt), met | model |
-| ripple_spur (gates nothing): 50 mV of VDDA ripple at 100 kHz, above the floor | at most -80 dBFS | -91.86 dBFS (tt sample 2) | model |
+| flow_setup: worst setup slack, slow and fast, 5% derate | at least 0 ns | 4.063 ns (slow) | OpenROAD, sky130hd |
+| flow_hold: worst hold and removal slack, slow and fast, 5% derate | at least 0 ns | 0.474 ns (fast) | OpenROAD, sky130hd |
+| sndr_stretch (gates nothing) | at least 74 dB | 76.37 dB (tt), met | model |
+| ripple_spur (gates nothing): 50 mV of VDDA ripple at 100 kHz, above the floor | at most -80 dBFS | -88.51 dBFS (tt sample 2) | model |
 | q_common_mode (project): Q's common mode against VCM | within 5 mV | 2.44 mV (ss_cold) | schematic ota2 and comparators |
 | power_target (project) | at most 1.2 mW | 1.135 mW (tt) | transistors, extracted ota1 and dac |
-| model_replay (project): next codes of 64 one-cycle replays that match | at least 48 | 60 (ff_cold, +-0.5 FS) | model and transistors |
-| model_replay_i1 (project): I1 after each replayed cycle, rms | at most 2 mV | 0.80 mV (ff_cold, -0.5 FS) | model and transistors |
-| model_replay_q (project): settled Q after each replayed cycle, rms | at most 5 mV | 3.16 mV (ss_cold, +0.5 FS) | model and transistors |
+| release_count (project): DAC count in the first phi2 after a release 30 or 100 ns into a cycle, +0.9 FS | 3 or 4 | 3 | transistors, extracted ota1 and dac |
+| release_excursion (project): I1's largest excursion in the 16 cycles after that release | at most 0.5 V | 0.473 V (ff_cold) | transistors, extracted ota1 and dac |
+| model_replay (project): next codes of 64 one-cycle replays that match | at least 48 | 57 (ff_cold, +-0.5 FS) | model and transistors |
+| model_replay_i1 (project): I1 after each replayed cycle, rms | at most 2 mV | 0.80 mV (ff_cold, +0.5 FS) | model and transistors |
+| model_replay_q (project): settled Q after each replayed cycle, rms | at most 5 mV | 2.99 mV (ss_cold, +0.5 FS) | model and transistors |
 | ota1 phase_margin, OTA1 alone drawn | at least 60 deg | 89.3 deg (ff_cold) | extracted ota1 |
 | dac settling, the DAC alone drawn | at most 45 ns | 39.4 ns (ss_hot) | extracted dac |
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| SNDR at -3 dBFS (dB, model) | 76.13 | 76.57 | 77.11 | 76.67 |
-| SFDR at -3 dBFS (dBc, model) | 86.43 | 87.87 | 87.87 | 87.58 |
+| SNDR at -3 dBFS (dB, model) | 76.37 | 76.58 | 76.38 | 76.73 |
+| SFDR at -3 dBFS (dBc, model) | 87.27 | 88.25 | 87.78 | 86.81 |
 | a1, a2 of the second integrator (clocked block run) | 1.955, 0.981 | 1.921, 0.971 | 1.945, 0.980 | 1.977, 0.989 |
 | Q's leak a cycle, and its step still unsettled when the comparators decide (%) | 0.31, 4.6 | 0.43, 8.7 | 0.30, 6.0 | 0.14, 1.9 |
 | Q's common mode against VCM (mV) | 1.24 | -0.13 | 2.44 | 0.50 |
 | OTA2 DC gain, time constant (ns) | 441, 9.09 | 328, 12.09 | 484, 10.50 | 521, 6.59 |
 | OTA1 in-band noise, thermal sampled / flicker (uVrms, `.noise` estimate) | 17.81 / 13.36 | 19.51 / 13.16 | 15.21 / 13.22 | 16.51 / 12.85 |
 | model agreement, worst of -0.5, 0, +0.5 FS (%FS) | 0.14 | 0.11 | 0.08 | 0.19 |
-| replayed codes that match, worst of the three inputs (of 64) | 61 | 64 | 61 | 60 |
+| replayed codes that match, worst of the three inputs (of 64) | 60 | 64 | 62 | 57 |
 | DC accuracy, worst of -0.5, 0, +0.5 FS (%FS) | 0.00 | 0.00 | 0.00 | 0.45 |
 | first integrator settling to 0.1% (ns) | 30.5 | 40.1 | 37.7 | 22.8 |
 | OTA1 phase margin, differential / common mode (deg) | 90.7 / 89.1 | 92.6 / 90.7 | 92.7 / 90.3 | 89.6 / 88.4 |
@@ -177,50 +230,48 @@ Every figure in this section comes from CI run 11 recorded in the README (`signo
 | OTA1 phase margin, `signoff/ota1.toml` (deg) | 90.4 | 92.4 | 92.5 | 89.3 |
 | settling, `signoff/dac.toml` (ns) | 30.0 | 39.4 | 37.0 | 22.5 |
 
-The model's SNDR lies within 0.6 dB of the noise budget of `make noise` at every corner (see Noise), below it at tt and ff_cold and above it at ss_hot and ss_cold, where the block run's OTA1 noise is up to 6% lower than that of `make noise`, whose testbench differs from the block run's. The model meets the specification's 74 dB stretch row at every corner. At ss_hot Q is still 8.7% short of its step when the comparators decide, which the model carries. With the second integrator taken from capacitances and a 1 Hz gain and Q 36 to 44 mV below VCM, the model of CI run 6 gave 72.96 dB at ss_hot.
+The model's SNDR lies within 0.6 dB of the noise budget of `make noise` at every corner (see Noise), below it at tt, ss_cold and ff_cold and above it at ss_hot. The block run's OTA1 noise is up to 6% lower than that of `make noise`, whose testbench differs from the block run's. The model meets the specification's 74 dB stretch row at every corner. At ss_hot Q is still 8.7% short of its step when the comparators decide, which the model carries. With the second integrator taken from capacitances and a 1 Hz gain and Q 36 to 44 mV below VCM, the model of CI run 6 gave 72.96 dB at ss_hot.
 
-The sfdr and ripple_spur rows are judged on ten mismatch samples at tt, each with its own draw of the fourteen units, the comparator offsets, Q's common mode and the supply coupling in the block runs. SFDR ranges from 86.05 to 89.10 dBc. The ripple spur is the power in the ripple's bins less that of a ripple-free record with the same seed and stimulus. Where the spur does not stand above that floor, as in every run of CI run 11, the larger of the two records is printed as a bound, so the row's -97.33 to -91.86 dBFS says that the spur lies below the quantization floor there. Under mismatch Q's common mode is not held by a row: in the same ten samples it lay between -0.69 and +6.81 mV of VCM, because it follows the mismatch between OTA2 and its replica, and samples 1 and 4 exceed the 5 mV of the q_common_mode row. A larger replica would narrow that spread.
+The sfdr and ripple_spur rows are judged on ten mismatch samples at tt, each with its own draw of the fourteen units, the comparator offsets, Q's common mode and the supply coupling in the block runs. SFDR ranges from 84.76 to 91.54 dBc. The ripple spur is the power in the ripple's bins less that of a ripple-free record with the same seed and stimulus. Where the spur does not stand above that floor the larger of the two records is printed as a bound. In CI run 13 the spur stood above the floor only in sample 2 (-88.51 dBFS against a floor of -97.44 dBFS), and the other nine figures (-98.02 to -91.29 dBFS) are bounds below the quantization floor. Under mismatch Q's common mode is not held by a row: in the same ten samples it lay between -0.69 and +6.81 mV of VCM, because it follows the mismatch between OTA2 and its replica, and samples 1 and 4 exceed the 5 mV of the q_common_mode row. A larger replica would narrow that spread.
 
-The plots below are drawn by `doc/plot_model.py` (`make plots`) from the tt block runs of CI run 11, with every noise source on and the generator's seed at 1, as in the sndr row. SNDR grows with the input to 76.13 dB at -3 dBFS, 77.35 dB at -2 dBFS and 77.82 dB at -1 dBFS, so the loop has not overloaded there.
+The plots below are drawn by `doc/plot_model.py` (`make plots`) from the tt block runs of CI run 13, with every noise source on and the generator's seed at 1, as in the sndr row. SNDR grows with the input to 76.37 dB at -3 dBFS, 77.34 dB at -2 dBFS and 78.31 dB at -1 dBFS, so the loop has not overloaded there.
 
 ![model spectrum at tt](model_spectrum.png)
 
 ![model SNDR against input level](model_levels.png)
 
-`make overload` runs the model bench's block runs at the four corners and then, at each, DC inputs of 0.1 to 0.9 FS of both signs for 2000 cycles and bursts of +1.5 and -1.5 FS for 64 cycles. A DC input counts as stable when the mean code tracks it within 0.5% FS and I1 stays inside OTA1's swing. After a burst the loop counts as back in regulation once I1 and Q stay within 1.2 times their largest magnitudes over the stable DC inputs and every mean of 16 codes lies within 1/7 FS of the input. Every corner was stable to 0.9 FS, and regulation returned within 4 cycles at tt, ss_cold and ff_cold and within 3 at ss_hot (model, `make overload` on the submitted tree).
+`make overload` runs the model bench's block runs at the four corners and then, at each, DC inputs of 0.1 to 0.9 FS of both signs for 2000 cycles and bursts of +1.5 and -1.5 FS for 64 cycles. A DC input counts as stable when the mean code tracks it within 0.5% FS and I1 stays inside OTA1's swing. After a burst the loop counts as back in regulation once I1 and Q stay within 1.2 times their largest magnitudes over the stable DC inputs and every mean of 16 codes lies within 1/7 FS of the input. Every corner was stable to 0.9 FS, and regulation returned within 4 cycles at tt, ss_cold and ff_cold and within 3 at ss_hot (model, `make overload` on the tree of CI run 11, before the reset synchroniser, and not run again since).
 
 The agreement row replays each transistor-level DC run in the model. The model starts at cycle 16 from the transistor run's I1 and settled Q at the end of the previous cycle, with the DWA pointer replayed by forcing the raw bits of cycles 2 to 16 to the thermometer of the recorded codes (the logic is in reset at the edges of cycles 0 and 1). Its unit capacitances, thresholds and OTA gains come from block runs in the same run folder, while settling, noise and supply coupling are ideal. Both records are compared on a triangular (sinc2) weighted mean of the same 64 codes (cycles 16 to 79).
 
-The sinc2 mean of any stable second-order loop equals its input to O(1/N^2), so the agreement row cannot tell a wrong model from a right one. The replay rows can. In each of the 64 cycles the model that the sndr row uses (noise off, every block run of the same command) starts from the transistors' raw bits, I1 and settled Q of the cycle before, and its next code, I1 and Q are compared with the transistors'. `tests/test_replay_cases.py` applies four wrong models to two recorded runs of the repaired circuit (`tests/cases/record_replay.py`, ss_hot at +0.5 FS and tt at 0 FS), and every case but one fails the replay limits:
+The sinc2 mean of any stable second-order loop equals its input to O(1/N^2), so the agreement row cannot tell a wrong model from a right one. The replay rows can. In each of the 64 cycles the model that the sndr row uses (noise off, every block run of the same command) starts from the transistors' raw bits, I1 and settled Q of the cycle before, and its next code, I1 and Q are compared with the transistors'. `tests/test_replay_cases.py` applies four wrong models to two recorded runs of the circuit with its reset synchroniser (`tests/cases/record_replay.py`, ss_hot at +0.5 FS and tt at 0 FS), and every case but one fails the replay limits:
 
 | Replayed model | ss_hot, +0.5 FS: codes, I1, Q (mV rms) | tt, 0 FS: codes, I1, Q (mV rms) |
 |---|---|---|
-| as built | 64, 0.50, 2.51 | 64, 0.22, 1.12 |
-| one unit 1.5 times too large | 45, 25.6, 45.5 | 38, 29.7, 55.4 |
-| every threshold doubled | 2, 0.50, 2.51 | 64, 0.22, 1.12 (listed miss) |
-| Cs2 doubled | 50, 0.50, 32.5 | 64, 0.22, 38.2 |
-| c1 halved | 45, 29.2, 49.6 | 63, 29.5, 54.4 |
+| as built | 64, 0.50, 2.50 | 64, 0.22, 1.12 |
+| one unit 1.5 times too large | 40, 25.6, 45.1 | 48, 29.7, 55.4 |
+| every threshold doubled | 2, 0.50, 2.50 | 64, 0.22, 1.12 (listed miss) |
+| Cs2 doubled | 48, 0.50, 32.5 | 64, 0.22, 38.2 |
+| c1 halved | 40, 29.2, 49.6 | 61, 29.5, 54.4 |
 
 At 0 FS the loop toggles between codes 3 and 4 on the middle threshold, which sits near 0 V, so doubling every threshold changes no decision there. That case stays in the tests as an expected failure.
 
-Both runs were recorded before the logic shared the integrators' reset, when it reset to a count of 0 and registered its first decision (a count of 4) at cycle 1. Their pointer therefore stands one unit ahead of the model's from cycle 2 on, which changes only the row of the large unit among the replayed cycles 16 to 79.
-
 At tt the -3 dBFS tone at 62.5 kHz is fitted within 0.34 %FS of its input amplitude, and the supply power is 1.135 mW (limit 2.5 mW, design target 1.2 mW), against 1.72 mW before OTA2 was halved and the comparator filters lightened. Part of the fitted gain is the signal transfer function itself, 2z^-1 - z^-2, which is 0.24% high at that frequency. The tone deck steps at 2 ns like the DC runs. Two `signoff sim` runs of the deck at tt on one earlier state of the circuit (before OTA2's cascode gate was returned to its first level), one at 0.2 ns and one at 2 ns, gave 0.357 and 0.359 %FS and 1.807 mW in both, so neither row needs the finer step.
 
-The rejection from VDDA to the first integrator at 100 kHz, referred to the input, is 70.9, 78.4, 92.5, 82.6, 68.5, 77.1, 74.3, 76.9, 85.3, 76.8 dB in the ten mismatch samples at tt (limit 55 dB, design target 65 dB). Without mismatch it is 109.94 dB with OTA1 and the DAC extracted and 119.07 dB from the schematics (`signoff sim signoff/ludem.toml psrr --corner tt --samples 0`, with and without `--schematic`, on the submitted tree). The curves below are AC sweeps of CI run 11 (samples 5, 1 and 9, at 68.5, 70.9 and 85.3 dB), with the gain from the references measured in each.
+The rejection from VDDA to the first integrator at 100 kHz, referred to the input, is 70.9, 78.4, 92.5, 82.6, 68.5, 77.1, 74.3, 76.9, 85.3, 76.8 dB in the ten mismatch samples at tt (limit 55 dB, design target 65 dB). Without mismatch it is 109.94 dB with OTA1 and the DAC extracted and 119.07 dB from the schematics (`signoff sim signoff/ludem.toml psrr --corner tt --samples 0`, with and without `--schematic`, on the tree of CI run 11). The curves below are AC sweeps of CI run 13 (samples 5, 1 and 9, at 68.5, 70.9 and 85.3 dB), with the gain from the references measured in each.
 
 ![psrr against frequency](psrr.png)
 
 ![dc transfer](dc_transfer.png)
 
-The DC transfer plot adds six inputs at tt from `make transfer` (the same bench on the submitted tree, outside CI) to the twelve runs of the dc_accuracy row in CI run 11. At -0.9, -0.75, -0.25, 0.25, 0.75 and 0.9 FS the mean of 64 codes lies 0.27, 0, 0.45, 0.45, 0 and 0.27 %FS from the input, the model agrees within 0.16, 0.19, 0.08, 0.05, 0.19 and 0.19 %FS, and the replay matches 60 to 63 of 64 codes.
+The DC transfer plot adds six inputs at tt from `make transfer` (the same bench, outside CI, on the tree of CI run 11 before the reset synchroniser, and not run again since) to the twelve runs of the dc_accuracy row in CI run 11. At -0.9, -0.75, -0.25, 0.25, 0.75 and 0.9 FS the mean of 64 codes lies 0.27, 0, 0.45, 0.45, 0 and 0.27 %FS from the input, the model agrees within 0.16, 0.19, 0.08, 0.05, 0.19 and 0.19 %FS, and the replay matches 60 to 63 of 64 codes.
 
 | Drawn block | Size (um) | Area (um2) | MOSFETs extracted (schematic) | Wiring capacitance (fF) |
 |---|---|---|---|---|
 | ota1 | 52.68 x 154.4 | 8133.5 | 60 (27) | 608.2 |
 | dac | 251.8 x 51.94 | 13078.5 | 148 (148) | 1130.7 |
 
-The extracted OTA1 holds one device for each finger and each tied-off dummy, which the simulation carries and LVS merges or drops. Areas are those of CI run 11. Wiring capacitance and device counts come from `signoff extract` of each block on the submitted layouts.
+The extracted OTA1 holds one device for each finger and each tied-off dummy, which the simulation carries and LVS merges or drops. Areas are those of CI runs 11 and 13. Wiring capacitance and device counts come from `signoff extract` of each block on the submitted layouts.
 
 ## Noise
 
@@ -237,11 +288,11 @@ ngspice has no periodic noise analysis, so every figure in this section is an es
 | total | 58.8 | 60.8 | 57.3 | 57.4 |
 | predicted SNDR at -3 dBFS (dB) | 76.7 | 76.4 | 76.9 | 76.9 |
 
-The prediction leaves out distortion, incomplete settling and the quantizer gain, which the model carries (see Results). It cleared the specification's 74 dB stretch row at every corner, so OTA1 was drawn with its folding sources at their first size. The table comes from `make noise` on the submitted tree. The model no longer takes it: the `model` bench runs the same `.noise` of OTA1 as a block run at every corner and sample, and its figures for CI run 11 are in the corner table of Results.
+The prediction leaves out distortion, incomplete settling and the quantizer gain, which the model carries (see Results). It cleared the specification's 74 dB stretch row at every corner, so OTA1 was drawn with its folding sources at their first size. The table comes from `make noise` on the tree of CI run 11, and OTA1, the DAC and the bias have not changed since. The model no longer takes it: the `model` bench runs the same `.noise` of OTA1 as a block run at every corner and sample, and its figures for CI run 11 are in the corner table of Results.
 
 ## Offset before trim
 
-`make offsets` runs the whole modulator at 0 FS for five fixed-seed mismatch samples at tt, with OTA1 and the DAC extracted (on the submitted tree, outside CI). A plain 64-code mean cannot resolve a few millivolts, because one code moves it by 0.45 %FS. Each sample's offset is therefore taken from the same 64 cycles by a least-squares fit of the first integrator's change from cycle to cycle (read 1.5 ns before phi2e falls) against the fed-back level, which gives both c1 and the input that the loop integrated.
+`make offsets` runs the whole modulator at 0 FS for five fixed-seed mismatch samples at tt, with OTA1 and the DAC extracted (on the tree of CI run 11, before the reset synchroniser, outside CI, and not run again since). A plain 64-code mean cannot resolve a few millivolts, because one code moves it by 0.45 %FS. Each sample's offset is therefore taken from the same 64 cycles by a least-squares fit of the first integrator's change from cycle to cycle (read 1.5 ns before phi2e falls) against the fed-back level, which gives both c1 and the input that the loop integrated.
 
 | Sample | 1 | 2 | 3 | 4 | 5 |
 |---|---|---|---|---|---|
@@ -278,7 +329,7 @@ The comparator bench (`make comparator`, 30 fixed-seed mismatch samples at tt, s
 |---|---|---|---|---|
 | middle comparator, 1 mV overdrive | 1.67 | 2.35 | 2.98 | 1.17 |
 
-The earliest decision of any comparator at any corner is 0.91 ns. The logic's flow takes the slowest, rounded outward to 3.0 ns, as the latest arrival of the raw bits and 0.9 ns as the earliest. These are `make decision` runs on the submitted comparator, ladder and clocks cells.
+The earliest decision of any comparator at any corner is 0.91 ns. The logic's flow takes the slowest, rounded outward to 3.0 ns, as the latest arrival of the raw bits and 0.9 ns as the earliest. These are `make decision` runs on the comparator and ladder cells as submitted and the clocks cell of CI run 11. With the reset synchroniser in the clocks cell the bench gave 2.98 ns again at ss_cold (`signoff sim signoff/ludem.toml decision --corner ss_cold`), and the other corners were not run again.
 
 The threshold block run of the `model` bench finds all seven thresholds at once, with Q's common mode from the clocked OTA2 block run and each signal input driven through OTA2's closed-loop output resistance. With Q centred on VCM the outer thresholds sit 351.0 to 360.5 mV from the middle one at the four corners (342.9 mV nominal) and the next ones 235.2 to 244.2 mV (228.6 mV nominal), so the quantizer gain is close to 2. In the first stage, with Q 36 to 44 mV below VCM, the outer thresholds sat at 405.5 mV at tt and the quantizer gain was about 1.7.
 
