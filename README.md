@@ -67,31 +67,28 @@ The datasheet gives every row at each corner, the model and its parameters, the 
 
 ## Cost
 
-Every figure above comes from CI run 11 below, and CI run 12 on the submitted tree gave every figure of the three configurations again to the last digit. Each run is `.ci/run` on a clean clone with an empty HOME on this 8-core machine, with `shared` beside the clone and `CI=true`, timed by `/usr/bin/time -v` (CPU is user plus sys). Runs 1 to 8 were made on the trees before the repairs of the second stage (OTA2 at full current with 0.3 pF comparator filters, an initial condition at the top level). Runs 6 and 8 are kept below, and the others stay in the history of this file.
+Every figure above comes from CI run 13 below, and CI run 14 on the same tree gave every figure of the three configurations again to the last digit. Each run is `.ci/run` on a clean clone with an empty HOME on this 8-core machine, with `shared` beside the clone and `CI=true`, timed by `/usr/bin/time -v` (CPU is user plus sys). Run 14 was held to two of the eight cores by `taskset -c 0,1`, so `nproc` and every tool saw a 2-core machine, while the other six cores were nearly idle. Runs 1 to 8 were made on the trees before the repairs of the second stage, and runs 9 to 12 on the repaired design before the reset synchroniser. Runs 6, 8, 11 and 12 are kept below, and the others stay in the history of this file.
 
-| Run | Tree | Wall time | CPU (core-minutes) | Cost of one modulator cycle (s of one core) |
-|---|---|---|---|---|
-| 6 | the first stage, whose figures the datasheet quotes where it compares | 28 min 20 s | 163.7 | tt 5.9 to 6.0, ss_hot 5.2 to 5.5, ss_cold 5.7 to 6.1, ff_cold 6.1 to 6.5 |
-| 8 | the signed-off first stage | 30 min 39 s | 153.3 | tt 4.9 to 5.4, ss_hot 4.6 to 4.9, ss_cold 5.1 to 6.0, ff_cold 6.0 to 6.6 |
-| 9 | the repairs, before Q's common mode was read as a plain mean; failed at ff_cold (no settled level) and stopped after `signoff/ludem.toml` | 15 min 17 s | 89.9 | |
-| 10 | Q's common mode read over the whole clocked run; failed in two tt mismatch samples of the model bench and stopped after `signoff/ludem.toml` | 17 min 18 s | 96.6 | |
-| 11 | this tree's circuits, benches and tests, before the documents | 19 min 36 s | 113.4 | tt 3.7 to 3.9, ss_hot 3.4 to 3.7, ss_cold 3.5 to 4.1, ff_cold 3.5 to 3.8 |
-| 12 | this tree, after the clocked run's reading and the replay's thermometer were shared, timed by the shell's `time` | 19 min 42 s | 114.4 | |
+| Run | Tree | Cores | Wall time | CPU (core-minutes) | Cost of one modulator cycle (s of one core) |
+|---|---|---|---|---|---|
+| 6 | the first stage, whose figures the datasheet quotes where it compares | 8 | 28 min 20 s | 163.7 | tt 5.9 to 6.0, ss_hot 5.2 to 5.5, ss_cold 5.7 to 6.1, ff_cold 6.1 to 6.5 |
+| 8 | the signed-off first stage | 8 | 30 min 39 s | 153.3 | tt 4.9 to 5.4, ss_hot 4.6 to 4.9, ss_cold 5.1 to 6.0, ff_cold 6.0 to 6.6 |
+| 11 | the repaired design, before the documents | 8 | 19 min 36 s | 113.4 | tt 3.7 to 3.9, ss_hot 3.4 to 3.7, ss_cold 3.5 to 4.1, ff_cold 3.5 to 3.8 |
+| 12 | the repaired design as it landed | 8 | 19 min 42 s | 114.4 | |
+| 13 | this tree's circuits, benches and tests, before the documents | 8 | 40 min 2 s | 260.5 | tt 6.8 to 7.9, ss_hot 6.8, ss_cold 7.6 to 7.9, ff_cold 8.6 to 9.4 |
+| 14 | the same tree | 2 | 79 min 21 s | 154.7 | tt 4.6 to 5.2, ss_hot 4.0 to 4.3, ss_cold 4.1 to 4.4, ff_cold 4.5 to 4.7 |
 
-The budget is 210 core-minutes. On a 2-core machine run 11 would take about 57 minutes (half its CPU) plus its serial parts, about 8 minutes in all: the logic and layout builds, one-thread DRC, LVS and extraction of each drawn block, the OpenROAD flow (3 to 4 minutes of wall time on 2 cores), and the last few simulations of each configuration. That is about 65 minutes against the limit of 120.
+The budget is 210 core-minutes, and at most 115 minutes on a 2-core machine, whose CI limit is 120 minutes. Run 14 measures the 2-core case directly: 79 min 21 s and 154.7 core-minutes. Run 13 used 260.5 core-minutes on eight cores, over the budget, because on this machine a simulation costs more CPU the more of them run at once. The same 16-cycle run of the modulator at tt cost 5.54 s of one core a cycle alone and 6.4 to 9.0 s with eight copies running together, and the clocked int2_net block run cost 37 to 71 s in run 13 against 25 to 50 s in run 14. Run 11 was made on another day, when eight runs at once cost 3.4 to 4.1 s a cycle. The synchroniser itself changed the cost of a cycle by about 5% (8.03 s against 8.45 s for a 16-cycle run at tt on the trees before and after it, run side by side while CI run 13 shared the machine), which lies within the spread of those measurements.
 
-A modulator cycle cost 25 to 45% less CPU than in run 8 although the circuit holds more devices (the two reset cells). The cause was not measured. The CPU of the new and changed benches, user plus sys of one core per run in CI run 11, as the benches print it:
+The CPU of the new and changed benches, user plus sys of one core:
 
-| Bench part | CPU per run | Runs in CI |
+| Bench | CPU per run | Runs in CI |
 |---|---|---|
-| `model`, every block run and model record | 39 to 57 s | 18 (four corners, ten tt samples, the Cs2 fault at four corners) |
-| `model`, clocked int2_net run with OTA2 and the seven comparators (30 cycles) | 19.6 to 26.3 s | 18 |
-| `model`, OTA1 `.noise` block run | 0.5 to 1.0 s | 18 |
-| `model`, ripple-free floor record | 1.6 to 2.7 s | 18 |
-| `modulator_dc`, every block run of the model (new) and the replay of 64 cycles | 32 to 41 s, of which the replay takes 0.04 s | 12 |
-| `make powerup` (outside CI), one corner | 5.2 to 6.5 min | |
+| `reset_release`, 24 cycles of the whole modulator | 97 s with two runs at a time, 158 s with eight at a time (`signoff sim` at tt, then at the four corners) | 8 (four corners, two release instants) |
+| `make reset` (outside CI), 16 runs of 40 cycles and 8 runs of 72 | 131.6 core-minutes in all, with other simulations sharing the machine | |
+| `make powerup` (outside CI), 94 cycles from 0 V supplies | 40.1 core-minutes for the four corners, with other simulations sharing the machine | |
 
-The transistor-level modulator runs (12 DC runs of 80 cycles and the tone run of 144 cycles) still take most of the CPU. Note that `signoff run` starts the runs in the order of the locked rows, so the tone run starts after the DC runs whatever the order of the benches.
+The transistor-level modulator runs (12 DC runs of 80 cycles, the tone run of 144 cycles and the 8 release runs of 24 cycles) take most of the CPU. Note that `signoff run` starts the runs in the order of the locked rows, so the tone run starts after the DC runs whatever the order of the benches.
 
 ## Use
 
