@@ -5,11 +5,15 @@ xp a on_b b vddd sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={wp*0.29} as={wp*0
 
 .subckt int2_net i1p i1n sump sumn qp qn vcm vrefn p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b vddd vss
 
-* sampling capacitors, one 125 fF unit each
-xcsp topp bottomp sky130_fd_pr__cap_mim_m3_1 w=7.72 l=7.72
-xcsn topn bottomn sky130_fd_pr__cap_mim_m3_1 w=7.72 l=7.72
+* sampling capacitors, one 32 fF unit each
+* Every capacitor here is small on purpose. In phi2 Cff moves OTA2's summing node, and
+* OTA2, loaded by the seven comparators, takes 15 to 20 ns to restore it, while Cff draws
+* the charge of that recovery from the first integrator. At 125 fF units that tail kept I1
+* outside its 0.1% band for up to 68 ns.
+xcsp topp bottomp sky130_fd_pr__cap_mim_m3_1 w=3.86 l=3.86
+xcsn topn bottomn sky130_fd_pr__cap_mim_m3_1 w=3.86 l=3.86
 
-* bottom plate switches, a few kOhm is enough for 125 fF
+* bottom plate switches, a few kOhm is enough for 32 fF
 xsamplep i1p bottomp p1 p1_b vddd vss int2_tg wn=2 wp=4
 xsamplen i1n bottomn p1 p1_b vddd vss int2_tg wn=2 wp=4
 xcmp vcm bottomp p2 p2_b vddd vss int2_tg wn=2 wp=4
@@ -24,14 +28,14 @@ xsharen topn sumn p2e p2e_b vddd vss int2_tg wn=1 wp=1
 * feed-forward capacitors
 * Cff is crossed (i1n to sump) so that a1 = 2 adds to the Cs2 path. A direct
 * capacitor inverts against the switched one and puts both loop poles at z = 2.
-xffp0 sump i1n sky130_fd_pr__cap_mim_m3_1 w=7.72 l=7.72
-xffp1 sump i1n sky130_fd_pr__cap_mim_m3_1 w=7.72 l=7.72
-xffn0 sumn i1p sky130_fd_pr__cap_mim_m3_1 w=7.72 l=7.72
-xffn1 sumn i1p sky130_fd_pr__cap_mim_m3_1 w=7.72 l=7.72
+xffp0 sump i1n sky130_fd_pr__cap_mim_m3_1 w=3.86 l=3.86
+xffp1 sump i1n sky130_fd_pr__cap_mim_m3_1 w=3.86 l=3.86
+xffn0 sumn i1p sky130_fd_pr__cap_mim_m3_1 w=3.86 l=3.86
+xffn1 sumn i1p sky130_fd_pr__cap_mim_m3_1 w=3.86 l=3.86
 
 * integrating capacitors, a2 = Cs2 / Ci2 = 1
-xcip sump qp sky130_fd_pr__cap_mim_m3_1 w=7.72 l=7.72
-xcin sumn qn sky130_fd_pr__cap_mim_m3_1 w=7.72 l=7.72
+xcip sump qp sky130_fd_pr__cap_mim_m3_1 w=3.86 l=3.86
+xcin sumn qn sky130_fd_pr__cap_mim_m3_1 w=3.86 l=3.86
 
 * estimated wiring
 cbottomp bottomp vss 3f
