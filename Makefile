@@ -125,7 +125,7 @@ reset: layout logic
 	signoff sim signoff/ludem.toml reset_recovery --corner tt,ss_hot,ss_cold,ff_cold --at release_ns=100 --at vin_dc=0.9 --at pulse_ns=10,80 -j 6 --out build/reset/pulse
 
 # one run of each block's shortest bench at the crossings of the specified ranges
-CROSSINGS := ss_cold_rc_low ff_hot_low_supply ff_cold_rc_high tt_vdda_low tt_vddd_low
+CROSSINGS := ss_cold_rc_low ff_hot_low_supply ff_hot_rc_low ff_cold_rc_high tt_vdda_low tt_vddd_low
 CROSSING_BENCHES := settling loop1 loop2 startup
 
 # A bench that misses does not stop the others, and make fails at the end.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the specification, the plan and the locked limits. They worked concrete cases through it by hand and reported only faults that they could show. A second reading of the plan later added three cases (rows 11 to 13), and the first transistor-level cut and the review of its landing added rows 14 to 21. Each row gives the failing case, its severity, the fix and the test or run that covers it. The real-number model and the logic's flow, built last, added row 22. A review of the signed-off design, which read the netlists, the layouts with their extraction and the model and reran parts of them, gave row 22 its fix and added rows 23 to 36. A review of the repaired design, which reran the modulator at tt with the release of reset moved, added row 37.
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the specification, the plan and the locked limits. They worked concrete cases through it by hand and reported only faults that they could show. A second reading of the plan later added three cases (rows 11 to 13), and the first transistor-level cut and the review of its landing added rows 14 to 21. Each row gives the failing case, its severity, the fix and the test or run that covers it. The real-number model and the logic's flow, built last, added row 22. A review of the signed-off design, which read the netlists, the layouts with their extraction and the model and reran parts of them, gave row 22 its fix and added rows 23 to 36. A review of the repaired design, which reran the modulator at tt with the release of reset moved, added row 37, and the settling bench, rebuilt with the second integrator as its load, added row 38.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +197,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - serious
      - One reset domain: a flip-flop in ``clocks`` clocked by the rise of phi1 with rst_n as its clear asserts hold at once and releases it a few nanoseconds after the first rise of phi1 that finds rst_n high. hold holds both integrators, stops phi2 and phi2e and resets the logic, whose bits reset to a count of 3 from unit 0, so the first phi2 after any release feeds back -1/7 FS.
      - Project rows ``release_count`` and ``release_excursion`` (``reset_release`` bench, +0.9 FS, release 30 and 100 ns into a cycle, every corner). The same bench on the previous circuit gave a release 0.75 ns after the pin, no phi1 edge, DAC count 0 and I1 at 0.83 V. ``make reset`` records both instants at +-0.9 FS and 20 ns pulses inside phi1 and phi2, and the logic bench releases reset in every phase through a model of the synchroniser.
+   * - 38
+     - Cff's recovery through OTA2, slowed by the comparator load, left I1 outside 0.1% for up to 68 ns.
+     - serious
+     - int2_net at a quarter of its area.
+     - ``settling`` row, with the modulator's second integrator.

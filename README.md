@@ -106,7 +106,7 @@ These recorded runs stay outside CI:
 | `make layout` | writes `build/layout/ota1.gds` and `build/layout/dac.gds` from the layout scripts |
 | `make noise` | `.noise` of OTA1 in its integrating-phase loop at the four corners and the noise budget that follows (the `model` bench runs OTA1's `.noise` itself for the model) |
 | `make offsets` | the untrimmed offset of five mismatch samples at tt |
-| `make crossings` | each block's shortest bench at five crossings of the specified ranges, recorded in `doc/crossings.md` |
+| `make crossings` | each block's shortest bench at six crossings of the specified ranges, recorded in `doc/crossings.md` |
 | `make switches` | the on-resistance of every transmission gate at the four corners |
 | `make comparator` | the offsets of the outer and middle comparators over 30 mismatch samples at tt |
 | `make overload` | the model's block runs at the four corners, then DC inputs up to 0.9 FS and overload bursts in the model at each |

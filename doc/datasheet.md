@@ -113,7 +113,7 @@ Every pulse reset the logic (the count of 3 on units 0 to 2, from a pointer that
 | bias | cascoded beta multiplier on res_high_po with start-up, vbp, vbn and vbnc, and OTA1's PMOS cascode gate (vbpc1), taken 0.28 V below an inner gate (vbpc2) | schematic |
 | dac | fourteen 200 fF cap_mim_m3_1 units, each with its own input gate, VREFP and VREFN select gates, phase gate and bit inverter, and the top-plate switches of the first integrator | extracted layout |
 | int1_caps | Ci1 = 2.8 pF a side, fourteen 200 fF units | schematic |
-| int2_net | Cs2 = 125 fF with its switches, Cff = 250 fF crossed, Ci2 = 125 fF | schematic |
+| int2_net | Cs2 = 32 fF with its switches, Cff = 64 fF crossed, Ci2 = 32 fF, small so that Cff draws little charge from the first integrator while OTA2 restores its summing node | schematic |
 | comparator | StrongARM with signal and reference input pairs, 0.1 pF input filters (12 kOhm on the signal inputs, 1.2 kOhm on the reference inputs), kick-back cancellation, no SR latch | schematic |
 | reset | transmission gates that hold an OTA's outputs at VCM, its summing nodes at VREFN and its CMFB control node at its reference while reset is held, one for each integrator | schematic |
 | ladder | 28 res_high_po units between VREFP and VREFN, and a res_high_po from each tap to its comparators that brings every tap to 10.8 kOhm | schematic |
@@ -244,15 +244,15 @@ The plots below are drawn by `doc/plot_model.py` (`make plots`) from the tt bloc
 
 The agreement row replays each transistor-level DC run in the model. The model starts at cycle 16 from the transistor run's I1 and settled Q at the end of the previous cycle, with the DWA pointer replayed by forcing the raw bits of cycles 2 to 16 to the thermometer of the recorded codes (the logic is in reset at the edges of cycles 0 and 1). Its unit capacitances, thresholds and OTA gains come from block runs in the same run folder, while settling, noise and supply coupling are ideal. Both records are compared on a triangular (sinc2) weighted mean of the same 64 codes (cycles 16 to 79).
 
-The sinc2 mean of any stable second-order loop equals its input to O(1/N^2), so the agreement row cannot tell a wrong model from a right one. The replay rows can. In each of the 64 cycles the model that the sndr row uses (noise off, every block run of the same command) starts from the transistors' raw bits, I1 and settled Q of the cycle before, and its next code, I1 and Q are compared with the transistors'. `tests/test_replay_cases.py` applies four wrong models to two recorded runs of the circuit with its reset synchroniser (`tests/cases/record_replay.py`, ss_hot at +0.5 FS and tt at 0 FS), and every case but one fails the replay limits:
+The sinc2 mean of any stable second-order loop equals its input to O(1/N^2), so the agreement row cannot tell a wrong model from a right one. The replay rows can. In each of the 64 cycles the model that the sndr row uses (noise off, every block run of the same command) starts from the transistors' raw bits, I1 and settled Q of the cycle before, and its next code, I1 and Q are compared with the transistors'. `tests/test_replay_cases.py` applies four wrong models to two recorded runs of the circuit with int2_net at its present size (`tests/cases/record_replay.py`, ss_hot at +0.5 FS and tt at 0 FS), and every case but one fails the replay limits:
 
 | Replayed model | ss_hot, +0.5 FS: codes, I1, Q (mV rms) | tt, 0 FS: codes, I1, Q (mV rms) |
 |---|---|---|
-| as built | 64, 0.50, 2.50 | 64, 0.22, 1.12 |
-| one unit 1.5 times too large | 40, 25.6, 45.1 | 48, 29.7, 55.4 |
-| every threshold doubled | 2, 0.50, 2.50 | 64, 0.22, 1.12 (listed miss) |
-| Cs2 doubled | 48, 0.50, 32.5 | 64, 0.22, 38.2 |
-| c1 halved | 40, 29.2, 49.6 | 61, 29.5, 54.4 |
+| as built | 64, 0.45, 3.83 | 64, 0.18, 1.72 |
+| one unit 1.5 times too large | 38, 25.6, 41.3 | 48, 29.7, 51.9 |
+| every threshold doubled | 3, 0.45, 3.83 | 64, 0.18, 1.72 (listed miss) |
+| Cs2 doubled | 52, 0.45, 32.3 | 64, 0.18, 35.3 |
+| c1 halved | 39, 32.4, 49.5 | 48, 29.5, 50.4 |
 
 At 0 FS the loop toggles between codes 3 and 4 on the middle threshold, which sits near 0 V, so doubling every threshold changes no decision there. That case stays in the tests as an expected failure.
 
@@ -281,14 +281,14 @@ ngspice has no periodic noise analysis, so every figure in this section is an es
 |---|---|---|---|---|
 | quantization | 50.3 | 50.3 | 50.3 | 50.3 |
 | kT/C of the DAC units | 19.2 | 22.2 | 17.0 | 17.0 |
-| kT/C of Cs2 | 7.3 | 8.4 | 6.4 | 6.4 |
-| OTA1 thermal, sampled | 18.2 | 20.7 | 15.8 | 16.5 |
+| kT/C of Cs2 | 14.4 | 16.6 | 12.7 | 12.7 |
+| OTA1 thermal, sampled | 19.0 | 21.6 | 16.4 | 17.2 |
 | OTA1 flicker | 13.4 | 13.2 | 13.2 | 12.9 |
 | ladder | 0.4 | 0.5 | 0.4 | 0.4 |
-| total | 58.8 | 60.8 | 57.3 | 57.4 |
-| predicted SNDR at -3 dBFS (dB) | 76.7 | 76.4 | 76.9 | 76.9 |
+| total | 60.4 | 62.7 | 58.5 | 58.6 |
+| predicted SNDR at -3 dBFS (dB) | 76.4 | 76.1 | 76.7 | 76.7 |
 
-The prediction leaves out distortion, incomplete settling and the quantizer gain, which the model carries (see Results). It cleared the specification's 74 dB stretch row at every corner, so OTA1 was drawn with its folding sources at their first size. The table comes from `make noise` on the tree of CI run 11, and OTA1, the DAC and the bias have not changed since. The model no longer takes it: the `model` bench runs the same `.noise` of OTA1 as a block run at every corner and sample, and its figures for CI run 11 are in the corner table of Results.
+The prediction leaves out distortion, incomplete settling and the quantizer gain, which the model carries (see Results). It cleared the specification's 74 dB stretch row at every corner, so OTA1 was drawn with its folding sources at their first size. The table comes from `make noise` on the circuits as submitted, with int2_net at a quarter of its first area. The smaller Cs2 doubles its kT/C term, and the lighter load on OTA1 widens its noise bandwidth, which raises its sampled thermal noise by about 4%. The model no longer takes it: the `model` bench runs the same `.noise` of OTA1 as a block run at every corner and sample, and its figures for CI run 11 are in the corner table of Results.
 
 ## Offset before trim
 
@@ -333,4 +333,4 @@ The earliest decision of any comparator at any corner is 0.91 ns. The logic's fl
 
 The threshold block run of the `model` bench finds all seven thresholds at once, with Q's common mode from the clocked OTA2 block run and each signal input driven through OTA2's closed-loop output resistance. With Q centred on VCM the outer thresholds sit 351.0 to 360.5 mV from the middle one at the four corners (342.9 mV nominal) and the next ones 235.2 to 244.2 mV (228.6 mV nominal), so the quantizer gain is close to 2. In the first stage, with Q 36 to 44 mV below VCM, the outer thresholds sat at 405.5 mV at tt and the quantizer gain was about 1.7.
 
-The crossings of the specified ranges (slow and cold with low passives, fast and hot at low supply, fast with high passives, and each supply low against the other high) are recorded in `doc/crossings.md`. Every row with a limit holds there too.
+The crossings of the specified ranges (slow and cold with low passives, fast and hot at low supply, fast and hot with low passives, fast and cold with high passives, and each supply low against the other high) are recorded in `doc/crossings.md`. Every row with a limit holds there too.
