@@ -6,10 +6,10 @@ xp a on_b b vddd sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={wp*0.29} as={wp*0
 .subckt int2_net i1p i1n sump sumn qp qn vcm vrefn p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b vddd vss
 
 * sampling capacitors, one 32 fF unit each
-* Every capacitor here is small on purpose. In phi2 Cff moves OTA2's summing node, and
-* OTA2, loaded by the seven comparators, takes 15 to 20 ns to restore it, while Cff draws
-* the charge of that recovery from the first integrator. At 125 fF units that tail kept I1
-* outside its 0.1% band for up to 68 ns.
+* Every capacitor here is small on purpose. In phi2 Cff moves OTA2's summing node, OTA2
+* restores it slowly under the load of the seven comparators, and Cff draws the charge of
+* that recovery from the first integrator. Larger units keep I1 outside its 0.1% band past
+* the 45 ns that its settling allows.
 xcsp topp bottomp sky130_fd_pr__cap_mim_m3_1 w=3.86 l=3.86
 xcsn topn bottomn sky130_fd_pr__cap_mim_m3_1 w=3.86 l=3.86
 
