@@ -47,7 +47,7 @@ The logic is timed in the `flow` bench, which takes `rtl/dwa.sv` through the kit
 | slow | sky130_fd_sc_hd__ss_n40C_1v60 | 4.063 | 1.455 |
 | fast | sky130_fd_sc_hd__ff_n40C_1v95 | 4.435 | 0.474 |
 
-The slacks are those of CI run 13. The release of rst_n has a removal slack of 2.496 ns at slow and 3.232 ns at fast and a recovery slack of 117.2 ns and 117.1 ns (the flow's timing reports of the same run). The worst setup path runs from rotate to the pointer register at the slow corner, within the 4.5 ns between the raw bits' latest arrival and the next rise of phi1. The kit has no view at 125 C, and at 1.60 V its -40 C cells are slower than its 100 C ones.
+The slacks are those of CI run 15. The release of rst_n has a removal slack of 2.496 ns at slow and 3.232 ns at fast and a recovery slack of 117.2 ns and 117.1 ns (the flow's timing reports of the same run). The worst setup path runs from rotate to the pointer register at the slow corner, within the 4.5 ns between the raw bits' latest arrival and the next rise of phi1. The kit has no view at 125 C, and at 1.60 V its -40 C cells are slower than its 100 C ones.
 
 ## Reset
 
@@ -66,21 +66,21 @@ A pulse of rst_n of any length therefore resets the integrators and the logic to
 
 Every modulator bench takes its operating point with rst_n low and releases it 100 ns into cycle 0 (inside phi2), so the release edge begins cycle 1 and cycle 1's phi2 is the first integration, with no initial condition and no bench-only path on the product's nodes. After a start from 0 V supplies, reset must be released once the bias has started (the startup row, within 1.53 us of the start of a 1 us ramp at ss_cold).
 
-`make powerup` ramps the supplies, references, VCM and a 0.5 FS input from 0 V in 1 us and releases rst_n 0.655 us after the ramp, 30 ns into cycle 13 (inside phi1), so the release edge begins cycle 14. The loop regulates (both integrators' common modes within 5 mV of their final level and Q inside the quantizer's range) 7, 1, 6 and 8 cycles after the release edge at tt, ss_hot, ss_cold and ff_cold, and the mean of the 64 codes after 16 settling cycles is 0.5 FS exactly except at ss_cold (0.50446 FS). These runs were made on the submitted circuits, outside CI, and took 40 core-minutes for the four corners while other simulations shared the machine.
+`make powerup` ramps the supplies, references, VCM and a 0.5 FS input from 0 V in 1 us and releases rst_n 0.655 us after the ramp, 30 ns into cycle 13 (inside phi1), so the release edge begins cycle 14. The loop regulates (both integrators' common modes within 5 mV of their final level and Q inside the quantizer's range) 7, 1, 6 and 8 cycles after the release edge at tt, ss_hot, ss_cold and ff_cold, and the mean of the 64 codes after 16 settling cycles is 0.5 FS exactly except at ss_cold (0.50446 FS). These runs were made outside CI on the tree of CI run 13, before int2_net was drawn at a quarter of its area, and not again since. They took 40 core-minutes for the four corners while other simulations shared the machine.
 
 The project rows `release_count` and `release_excursion` run the `reset_release` bench at every corner: the whole modulator from the reset state at +0.9 FS for 24 cycles, with rst_n released 30 ns into cycle 1 (inside phi1) and 100 ns into it (inside phi2). The DAC count of the first phi2 after the release must be 3 or 4, and I1's largest differential excursion in the 16 cycles after the release at most 0.5 V. Difference equations with c1 = 0.52 give about 0.43 V after a middle level and 0.76 V after -1 FS, which is beyond OTA1's swing. Both instants give the same waveform, because both are released at the rise of phi1 that begins cycle 2.
 
-| Release of reset, +0.9 FS (`reset_release`, CI run 13) | tt | ss_hot | ss_cold | ff_cold |
+| Release of reset, +0.9 FS (`reset_release`, CI run 15) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | count in the first phi2 after the release, at 30 / 100 ns | 3 / 3 | 3 / 3 | 3 / 3 | 3 / 3 |
-| I1's largest excursion in the 16 cycles after the release (V) | 0.470 | 0.464 | 0.467 | 0.473 |
-| hold released after phi1 rises at the pin (ns) | 5.06 to 5.08 | 6.53 to 6.54 | 7.57 | 3.88 to 3.89 |
-| I1 when released (mV) | 0.16 | 0.13 | 0.11 | 0.14 |
-| Q's largest excursion in the same cycles (V) | 1.68 | 1.44 | 1.59 | 1.88 |
+| I1's largest excursion in the 16 cycles after the release (V) | 0.462 | 0.457 | 0.463 | 0.471 |
+| hold released after phi1 rises at the pin (ns) | 5.07 to 5.08 | 6.54 | 7.49 | 3.88 to 3.89 |
+| I1 when released (mV) | 0.16 | 0.14 | 0.12 | 0.14 |
+| Q's largest excursion in the same cycles (V) | 1.65 | 1.40 | 1.59 | 1.84 |
 
 On the circuit before the synchroniser, the same bench at tt released the integrators 0.75 ns after rst_n rose inside phi1, the first phi2 fed back a count of 0 (-1 FS), and I1 reached 0.83 V (`signoff sim` of the bench on that tree, schematic clocks).
 
-`make reset` records longer runs at the four corners (`benches/reset_recovery.sp` with `benches/reset_recovery.py`, OTA1 and the DAC extracted, on the submitted circuits, outside CI). Reset is released 30 ns and 100 ns into cycle 1 at +0.9 and -0.9 FS, and the loop counts as regulating from the first cycle after which Q at the end of phi2 stays within the range that it spans over the last 12 cycles of the run, widened by one threshold step (114.3 mV). Both release instants gave the same figures to within 0.03 ns and 0.01 mV, so one column serves both.
+`make reset` records longer runs at the four corners (`benches/reset_recovery.sp` with `benches/reset_recovery.py`, OTA1 and the DAC extracted, outside CI, on the tree of CI run 13, before int2_net was drawn at a quarter of its area, and not run again since). Reset is released 30 ns and 100 ns into cycle 1 at +0.9 and -0.9 FS, and the loop counts as regulating from the first cycle after which Q at the end of phi2 stays within the range that it spans over the last 12 cycles of the run, widened by one threshold step (114.3 mV). Both release instants gave the same figures to within 0.03 ns and 0.01 mV, so one column serves both.
 
 | Release of reset (`make reset`) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -176,65 +176,67 @@ The sign-off does not run the kit's density or antenna rules on the drawn blocks
 
 ## Results
 
-Every figure in this section comes from CI run 13 recorded in the README (`signoff run` on `signoff/ludem.toml`, `signoff/ota1.toml` and `signoff/dac.toml`), unless the text names another run. In the transistor-level benches OTA1 and the DAC were simulated from their extracted layouts and the other blocks from their schematics with estimated wire loads. The model's rows take their parameters from block runs of the same configuration, so their OTA1 and DAC figures come from the extraction too. Every modulator run starts from the reset state.
+Every figure in this section comes from CI run 15 recorded in the README (`signoff run` on `signoff/ludem.toml`, `signoff/ota1.toml` and `signoff/dac.toml`), unless the text names another run. In the transistor-level benches OTA1 and the DAC were simulated from their extracted layouts and the other blocks from their schematics with estimated wire loads. The model's rows take their parameters from block runs of the same configuration, so their OTA1 and DAC figures come from the extraction too. Every modulator run starts from the reset state.
 
 | Row | Limit | Worst (where) | Source |
 |---|---|---|---|
-| sndr: -3 dBFS tone at bin 61 of 2^15 codes, every noise source on | at least 70 dB | 76.37 dB (tt) | model |
-| sfdr: the same tone, ten mismatch samples | at least 76 dBc | 84.76 dBc (tt sample 10) | model |
-| settling: first integrator to 0.1% after a full-scale DAC step | at most 45 ns | 40.1 ns (ss_hot) | transistors, extracted ota1 and dac |
-| phase_margin: OTA1 differential, integrating phase | at least 60 deg | 89.6 deg (ff_cold) | transistors, extracted ota1 and dac |
+| sndr: -3 dBFS tone at bin 61 of 2^15 codes, every noise source on | at least 70 dB | 76.15 dB (ss_hot) | model |
+| sfdr: the same tone, ten mismatch samples | at least 76 dBc | 85.21 dBc (tt sample 7) | model |
+| settling: first integrator to 0.1% after a full-scale DAC step | at most 45 ns | 41.5 ns (ss_hot) | transistors, extracted ota1 and dac |
+| phase_margin: OTA1 differential, integrating phase | at least 60 deg | 88.7 deg (ff_cold) | transistors, extracted ota1 and dac |
 | psrr: VDDA to I1 at 100 kHz, input-referred, ten mismatch samples | at least 55 dB | 68.5 dB (tt sample 5) | transistors, extracted ota1 and dac |
-| dc_accuracy: mean of 64 codes at -0.5, 0 and +0.5 FS | at most 2 %FS | 0.45 %FS (ff_cold, +-0.5 FS) | transistors, extracted ota1 and dac |
+| dc_accuracy: mean of 64 codes at -0.5, 0 and +0.5 FS | at most 2 %FS | 0.45 %FS (ss_hot and ff_cold, +-0.5 FS) | transistors, extracted ota1 and dac |
 | power: VDDA plus VDDD with the tone | at most 2.5 mW | 1.135 mW (tt) | transistors, extracted ota1 and dac |
 | tone_gain: fitted amplitude of a -3 dBFS tone at 62.5 kHz | at most 2 %FS | 0.34 %FS (tt) | transistors, extracted ota1 and dac |
-| cm_margin1: OTA1 common mode | at least 60 deg | 88.4 deg (ff_cold) | transistors, extracted ota1 and dac |
-| phase_margin2: OTA2 differential | at least 60 deg | 98.9 deg (tt) | transistors, extracted ota1 and dac |
-| cm_margin2: OTA2 common mode | at least 60 deg | 95.4 deg (ff_cold) | transistors, extracted ota1 and dac |
+| cm_margin1: OTA1 common mode | at least 60 deg | 88.1 deg (ff_cold) | transistors, extracted ota1 and dac |
+| phase_margin2: OTA2 differential | at least 60 deg | 96.4 deg (ff_cold) | transistors, extracted ota1 and dac |
+| cm_margin2: OTA2 common mode | at least 60 deg | 95.7 deg (ff_cold) | transistors, extracted ota1 and dac |
 | startup: bias within 5% after the supplies ramp | at most 10 us | 1.25 us (ss_cold) | transistors, schematic bias |
-| model_agreement: sinc2-weighted mean code, model against transistors | at most 0.5 %FS | 0.19 %FS (ff_cold, +-0.5 FS) | model and transistors |
+| model_agreement: sinc2-weighted mean code, model against transistors | at most 0.5 %FS | 0.22 %FS (ff_cold, +-0.5 FS) | model and transistors |
 | logic_reset: outputs unknown after reset | 0 | 0 | Icarus |
 | logic_bench: use counts, code, contiguous selection, both pointer modes, releases of reset in every phase | 0 failures | 0 | Icarus, logic and model |
 | frozen_pointer: SFDR lost with the pointer held, seven units at 0.5% sigma | at least 6 dB | 16.69 dB | model |
 | flow_routing: detailed-route violations | 0 | 0 | OpenROAD, sky130hd |
 | flow_setup: worst setup slack, slow and fast, 5% derate | at least 0 ns | 4.063 ns (slow) | OpenROAD, sky130hd |
 | flow_hold: worst hold and removal slack, slow and fast, 5% derate | at least 0 ns | 0.474 ns (fast) | OpenROAD, sky130hd |
-| sndr_stretch (gates nothing) | at least 74 dB | 76.37 dB (tt), met | model |
-| ripple_spur (gates nothing): 50 mV of VDDA ripple at 100 kHz, above the floor | at most -80 dBFS | -88.51 dBFS (tt sample 2) | model |
-| q_common_mode (project): Q's common mode against VCM | within 5 mV | 2.44 mV (ss_cold) | schematic ota2 and comparators |
+| sndr_stretch (gates nothing) | at least 74 dB | 76.15 dB (ss_hot), met | model |
+| ripple_spur (gates nothing): 50 mV of VDDA ripple at 100 kHz, above the floor | at most -80 dBFS | -91.13 dBFS (tt sample 2) | model |
+| q_common_mode (project): Q's common mode against VCM | within 5 mV | 2.29 mV (ss_cold) | schematic ota2 and comparators |
 | power_target (project) | at most 1.2 mW | 1.135 mW (tt) | transistors, extracted ota1 and dac |
 | release_count (project): DAC count in the first phi2 after a release 30 or 100 ns into a cycle, +0.9 FS | 3 or 4 | 3 | transistors, extracted ota1 and dac |
-| release_excursion (project): I1's largest excursion in the 16 cycles after that release | at most 0.5 V | 0.473 V (ff_cold) | transistors, extracted ota1 and dac |
-| model_replay (project): next codes of 64 one-cycle replays that match | at least 48 | 57 (ff_cold, +-0.5 FS) | model and transistors |
-| model_replay_i1 (project): I1 after each replayed cycle, rms | at most 2 mV | 0.80 mV (ff_cold, +0.5 FS) | model and transistors |
-| model_replay_q (project): settled Q after each replayed cycle, rms | at most 5 mV | 2.99 mV (ss_cold, +0.5 FS) | model and transistors |
-| ota1 phase_margin, OTA1 alone drawn | at least 60 deg | 89.3 deg (ff_cold) | extracted ota1 |
-| dac settling, the DAC alone drawn | at most 45 ns | 39.4 ns (ss_hot) | extracted dac |
+| release_excursion (project): I1's largest excursion in the 16 cycles after that release | at most 0.5 V | 0.471 V (ff_cold) | transistors, extracted ota1 and dac |
+| model_replay (project): next codes of 64 one-cycle replays that match | at least 48 | 56 (ff_cold, +0.5 FS) | model and transistors |
+| model_replay_i1 (project): I1 after each replayed cycle, rms | at most 2 mV | 0.79 mV (ff_cold, -0.5 FS) | model and transistors |
+| model_replay_q (project): settled Q after each replayed cycle, rms | at most 5 mV | 3.83 mV (ss_hot, +0.5 FS) | model and transistors |
+| ota1 phase_margin, OTA1 alone drawn | at least 60 deg | 88.4 deg (ff_cold) | extracted ota1 |
+| dac settling, the DAC alone drawn | at most 45 ns | 40.8 ns (ss_hot) | extracted dac |
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| SNDR at -3 dBFS (dB, model) | 76.37 | 76.58 | 76.38 | 76.73 |
-| SFDR at -3 dBFS (dBc, model) | 87.27 | 88.25 | 87.78 | 86.81 |
-| a1, a2 of the second integrator (clocked block run) | 1.955, 0.981 | 1.921, 0.971 | 1.945, 0.980 | 1.977, 0.989 |
-| Q's leak a cycle, and its step still unsettled when the comparators decide (%) | 0.31, 4.6 | 0.43, 8.7 | 0.30, 6.0 | 0.14, 1.9 |
-| Q's common mode against VCM (mV) | 1.24 | -0.13 | 2.44 | 0.50 |
-| OTA2 DC gain, time constant (ns) | 441, 9.09 | 328, 12.09 | 484, 10.50 | 521, 6.59 |
-| OTA1 in-band noise, thermal sampled / flicker (uVrms, `.noise` estimate) | 17.81 / 13.36 | 19.51 / 13.16 | 15.21 / 13.22 | 16.51 / 12.85 |
-| model agreement, worst of -0.5, 0, +0.5 FS (%FS) | 0.14 | 0.11 | 0.08 | 0.19 |
-| replayed codes that match, worst of the three inputs (of 64) | 60 | 64 | 62 | 57 |
-| DC accuracy, worst of -0.5, 0, +0.5 FS (%FS) | 0.00 | 0.00 | 0.00 | 0.45 |
-| first integrator settling to 0.1% (ns) | 30.5 | 40.1 | 37.7 | 22.8 |
-| OTA1 phase margin, differential / common mode (deg) | 90.7 / 89.1 | 92.6 / 90.7 | 92.7 / 90.3 | 89.6 / 88.4 |
-| OTA2 phase margin, differential / common mode (deg) | 98.9 / 95.9 | 99.4 / 96.5 | 100.2 / 97.0 | 98.9 / 95.4 |
+| SNDR at -3 dBFS (dB, model) | 76.57 | 76.15 | 76.59 | 76.45 |
+| SFDR at -3 dBFS (dBc, model) | 88.97 | 87.94 | 87.61 | 86.31 |
+| a1, a2 of the second integrator (clocked block run) | 1.923, 0.970 | 1.879, 0.962 | 1.921, 0.973 | 1.953, 0.979 |
+| Q's leak a cycle, and its step still unsettled when the comparators decide (%) | 0.67, 9.2 | 0.88, 14.5 | 0.61, 9.6 | 0.43, 5.1 |
+| Q's common mode against VCM (mV) | 1.05 | -0.25 | 2.29 | 0.73 |
+| OTA2 DC gain, time constant (ns) | 441, 11.70 | 328, 15.28 | 484, 12.40 | 521, 8.72 |
+| OTA1 in-band noise, thermal sampled / flicker (uVrms, `.noise` estimate) | 19.04 / 13.36 | 20.85 / 13.16 | 16.31 / 13.22 | 17.64 / 12.85 |
+| model agreement, worst of -0.5, 0, +0.5 FS (%FS) | 0.11 | 0.08 | 0.11 | 0.22 |
+| replayed codes that match, worst of the three inputs (of 64) | 59 | 64 | 62 | 56 |
+| DC accuracy, worst of -0.5, 0, +0.5 FS (%FS) | 0.00 | 0.45 | 0.00 | 0.45 |
+| first integrator settling to 0.1% (ns) | 31.3 | 41.5 | 39.8 | 23.1 |
+| OTA1 phase margin, differential / common mode (deg) | 89.8 / 88.9 | 91.9 / 90.5 | 91.9 / 90.0 | 88.7 / 88.1 |
+| OTA2 phase margin, differential / common mode (deg) | 96.5 / 96.3 | 96.9 / 96.9 | 97.5 / 97.5 | 96.4 / 95.7 |
 | bias start-up after the supply ramp (us) | 1.11 | 1.20 | 1.25 | 1.01 |
-| OTA1 phase margin, `signoff/ota1.toml` (deg) | 90.4 | 92.4 | 92.5 | 89.3 |
-| settling, `signoff/dac.toml` (ns) | 30.0 | 39.4 | 37.0 | 22.5 |
+| OTA1 phase margin, `signoff/ota1.toml` (deg) | 89.5 | 91.6 | 91.7 | 88.4 |
+| settling, `signoff/dac.toml` (ns) | 30.8 | 40.8 | 39.2 | 22.7 |
 
-The model's SNDR lies within 0.6 dB of the noise budget of `make noise` at every corner (see Noise), below it at tt, ss_cold and ff_cold and above it at ss_hot. The block run's OTA1 noise is up to 6% lower than that of `make noise`, whose testbench differs from the block run's. The model meets the specification's 74 dB stretch row at every corner. At ss_hot Q is still 8.7% short of its step when the comparators decide, which the model carries. With the second integrator taken from capacitances and a 1 Hz gain and Q 36 to 44 mV below VCM, the model of CI run 6 gave 72.96 dB at ss_hot.
+The settling row runs `benches/settling.sp`. The first integrator with the DAC is loaded by the second integrator as the modulator wires it (int2_net, OTA2 with its CMFB and reset cell, and the seven comparators on the ladder on Q), with the modulator's wire estimates, and the clocks cell releases reset in cycle 0. The DAC bits are driven low, high, high, low from cycle 1, so I1 steps by about 0.42 V in each phi2 while Q stays within OTA2's range. In cycles 3 to 6 phi2 and phi2e stay high 80 ns longer, and the settled value is I1 where phi2e starts to fall, after it has stayed within a tenth of the band for 20 ns. The figure is the longest time, over those four steps, from phi2's crossing of half supply at the pin to I1's last exit from 0.1% of the step around its settled value.
 
-The sfdr and ripple_spur rows are judged on ten mismatch samples at tt, each with its own draw of the fourteen units, the comparator offsets, Q's common mode and the supply coupling in the block runs. SFDR ranges from 84.76 to 91.54 dBc. The ripple spur is the power in the ripple's bins less that of a ripple-free record with the same seed and stimulus. Where the spur does not stand above that floor the larger of the two records is printed as a bound. In CI run 13 the spur stood above the floor only in sample 2 (-88.51 dBFS against a floor of -97.44 dBFS), and the other nine figures (-98.02 to -91.29 dBFS) are bounds below the quantization floor. Under mismatch Q's common mode is not held by a row: in the same ten samples it lay between -0.69 and +6.81 mV of VCM, because it follows the mismatch between OTA2 and its replica, and samples 1 and 4 exceed the 5 mV of the q_common_mode row. A larger replica would narrow that spread.
+The model's SNDR lies within 0.3 dB of the noise budget of `make noise` at every corner (see Noise), above it at tt and ss_hot and below it at ss_cold and ff_cold. The block run's OTA1 thermal noise differs from that of `make noise` by up to 3.3%, because the two testbenches differ. The model meets the specification's 74 dB stretch row at every corner. At ss_hot Q is still 14.5% short of its step when the comparators decide, which the model carries. With the second integrator taken from capacitances and a 1 Hz gain and Q 36 to 44 mV below VCM, the model of CI run 6 gave 72.96 dB at ss_hot.
 
-The plots below are drawn by `doc/plot_model.py` (`make plots`) from the tt block runs of CI run 13, with every noise source on and the generator's seed at 1, as in the sndr row. SNDR grows with the input to 76.37 dB at -3 dBFS, 77.34 dB at -2 dBFS and 78.31 dB at -1 dBFS, so the loop has not overloaded there.
+The sfdr and ripple_spur rows are judged on ten mismatch samples at tt, each with its own draw of the fourteen units, the comparator offsets, Q's common mode and the supply coupling in the block runs. SFDR ranges from 85.21 to 89.36 dBc. The ripple spur is the power in the ripple's bins less that of a ripple-free record with the same seed and stimulus. Where the spur does not stand above that floor the larger of the two records is printed as a bound. In CI run 15 the spur stood above the floor in samples 2, 7 and 10 (-91.13, -94.31 and -93.58 dBFS against floors of -95.52, -97.63 and -94.33 dBFS), and the other seven figures (-98.20 to -93.76 dBFS) are bounds below the quantization floor. Under mismatch Q's common mode is not held by a row: in the same ten samples it lay between -0.90 and +6.66 mV of VCM, because it follows the mismatch between OTA2 and its replica, and samples 1 and 4 exceed the 5 mV of the q_common_mode row. A larger replica would narrow that spread.
+
+The plots below are drawn by `doc/plot_model.py` (`make plots`) from the tt block runs of CI run 15, with every noise source on and the generator's seed at 1, as in the sndr row. SNDR grows with the input to 76.57 dB at -3 dBFS, 77.23 dB at -2 dBFS and 77.70 dB at -1 dBFS, so the loop has not overloaded there.
 
 ![model spectrum at tt](model_spectrum.png)
 
@@ -258,7 +260,7 @@ At 0 FS the loop toggles between codes 3 and 4 on the middle threshold, which si
 
 At tt the -3 dBFS tone at 62.5 kHz is fitted within 0.34 %FS of its input amplitude, and the supply power is 1.135 mW (limit 2.5 mW, design target 1.2 mW), against 1.72 mW before OTA2 was halved and the comparator filters lightened. Part of the fitted gain is the signal transfer function itself, 2z^-1 - z^-2, which is 0.24% high at that frequency. The tone deck steps at 2 ns like the DC runs. Two `signoff sim` runs of the deck at tt on one earlier state of the circuit (before OTA2's cascode gate was returned to its first level), one at 0.2 ns and one at 2 ns, gave 0.357 and 0.359 %FS and 1.807 mW in both, so neither row needs the finer step.
 
-The rejection from VDDA to the first integrator at 100 kHz, referred to the input, is 70.9, 78.4, 92.5, 82.6, 68.5, 77.1, 74.3, 76.9, 85.3, 76.8 dB in the ten mismatch samples at tt (limit 55 dB, design target 65 dB). Without mismatch it is 109.94 dB with OTA1 and the DAC extracted and 119.07 dB from the schematics (`signoff sim signoff/ludem.toml psrr --corner tt --samples 0`, with and without `--schematic`, on the tree of CI run 11). The curves below are AC sweeps of CI run 13 (samples 5, 1 and 9, at 68.5, 70.9 and 85.3 dB), with the gain from the references measured in each.
+The rejection from VDDA to the first integrator at 100 kHz, referred to the input, is 70.9, 78.4, 92.5, 82.6, 68.5, 77.1, 74.3, 76.9, 85.3, 76.8 dB in the ten mismatch samples at tt (limit 55 dB, design target 65 dB). Without mismatch it is 109.94 dB with OTA1 and the DAC extracted and 119.07 dB from the schematics (`signoff sim signoff/ludem.toml psrr --corner tt --samples 0`, with and without `--schematic`, on the tree of CI run 11). The curves below are AC sweeps of CI run 15 (samples 5, 1 and 9, at 68.5, 70.9 and 85.3 dB), with the gain from the references measured in each.
 
 ![psrr against frequency](psrr.png)
 
@@ -288,7 +290,7 @@ ngspice has no periodic noise analysis, so every figure in this section is an es
 | total | 60.4 | 62.7 | 58.5 | 58.6 |
 | predicted SNDR at -3 dBFS (dB) | 76.4 | 76.1 | 76.7 | 76.7 |
 
-The prediction leaves out distortion, incomplete settling and the quantizer gain, which the model carries (see Results). It cleared the specification's 74 dB stretch row at every corner, so OTA1 was drawn with its folding sources at their first size. The table comes from `make noise` on the circuits as submitted, with int2_net at a quarter of its first area. The smaller Cs2 doubles its kT/C term, and the lighter load on OTA1 widens its noise bandwidth, which raises its sampled thermal noise by about 4%. The model no longer takes it: the `model` bench runs the same `.noise` of OTA1 as a block run at every corner and sample, and its figures for CI run 11 are in the corner table of Results.
+The prediction leaves out distortion, incomplete settling and the quantizer gain, which the model carries (see Results). It cleared the specification's 74 dB stretch row at every corner, so OTA1 was drawn with its folding sources at their first size. The table comes from `make noise` on the circuits as submitted, with int2_net at a quarter of its first area. The smaller Cs2 doubles its kT/C term, and the lighter load on OTA1 widens its noise bandwidth, which raises its sampled thermal noise by about 4%. The model no longer takes it: the `model` bench runs the same `.noise` of OTA1 as a block run at every corner and sample, and its figures for CI run 15 are in the corner table of Results.
 
 ## Offset before trim
 
@@ -319,7 +321,7 @@ The on-resistance of the transmission gates, the worst over each gate's signal r
 
 ## Comparators and OTA2
 
-OTA2 runs at 100 uA of tail current and loads each output with seven comparator input filters of 0.1 pF. Its time constant in the integrating phase is 9.1 ns at tt and 12.1 ns at ss_hot, and Q is 4.6% (tt) to 8.7% (ss_hot) short of its step when the comparators decide (the `model` bench's OTA2 and clocked int2_net block runs in CI run 11). Q goes on settling through phi1, and the model decides on Q as the comparators read it.
+OTA2 runs at 100 uA of tail current and loads each output with seven comparator input filters of 0.1 pF. Its time constant in the integrating phase is 11.7 ns at tt and 15.3 ns at ss_hot, and Q is 5.1% (ff_cold) to 14.5% (ss_hot) short of its step when the comparators decide (the `model` bench's OTA2 and clocked int2_net block runs in CI run 15). Both are longer than with int2_net at four times its area (9.1 and 12.1 ns, 4.6% to 8.7% in CI run 11), because OTA2's own input capacitance now takes a larger share of its feedback network. Q goes on settling through phi1, and the model decides on Q as the comparators read it.
 
 The comparator bench (`make comparator`, 30 fixed-seed mismatch samples at tt, schematic, on the submitted comparator and ladder cells) finds each threshold by a binary search over decisions. The outer comparator's offset has a mean of -3.7 mV and a sigma of 3.8 mV (range -9.6 to 3.9 mV), and the middle one's a sigma of 2.5 mV, against 5 mV. Before each ladder tap was given the same source resistance as the signal inputs, the outer threshold sat 14.7 mV high on average and 30.1 mV high at ss_cold with low passives, because the kick-back of a decision settled at different rates on the signal side (OTA2's outputs) and the reference side (the ladder taps).
 
