@@ -106,7 +106,7 @@ cwire_sum1n sum1n 0 1.3f
 
 .control
 set num_threads=1
-save v(i1p) v(i1n) v(qp) v(qn) v(phi2) v(phi2e) v(p1e) v(mid) v(near_high) v(near_low)
+save v(i1p) v(i1n) v(phi2) v(phi2e) v(p1e) v(mid) v(near_high) v(near_low)
 + v(xint2.bottomp) v(xint2.bottomn) v(xint2.topp) v(xint2.topn)
 tran 0.1n 1290n 0 0.1n
 
@@ -136,14 +136,16 @@ while cycle <= 6
   * within a tenth of the band over the last 20 ns before it.
   let t_flat = t_end - 20n
   let i1_final = -99
-  let i1_flat = -99
+  let i1_high = -99
+  let i1_low = -99
   let i1_start = -99
   let cs2_sample = -99
   meas tran i1_final find i1 at=$&t_end
-  meas tran i1_flat find i1 at=$&t_flat
+  meas tran i1_high max i1 from=$&t_flat to=$&t_end
+  meas tran i1_low min i1 from=$&t_flat to=$&t_end
   meas tran i1_start find i1 at=$&t_step
   meas tran cs2_sample find cs2 at=$&t_sample
-  if i1_final = -99 or i1_flat = -99 or i1_start = -99 or cs2_sample = -99
+  if i1_final = -99 or i1_high = -99 or i1_low = -99 or i1_start = -99 or cs2_sample = -99
     let valid = 0
     break
   end
@@ -155,7 +157,7 @@ while cycle <= 6
     break
   end
   let limit = 0.001 * step
-  if abs(i1_final - i1_flat) > 0.1 * limit
+  if i1_high - i1_low > 0.1 * limit
     echo "cycle $&cycle: I1 still moves at the end of the stretched phase, no figure"
     let valid = 0
     break
