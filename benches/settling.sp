@@ -11,8 +11,6 @@ first integrator settling after a full-scale DAC step
 .include ../circuit/ota1.spice
 .include ../circuit/int2_net.spice
 .include ../circuit/ota2.spice
-.include ../circuit/ladder.spice
-.include ../circuit/comparator.spice
 .include ../circuit/reset.spice
 
 * supplies
@@ -82,15 +80,7 @@ xreset2 qp qn sum2p sum2n cmfb2 reference2 vcm vrefn hold hold_b vddd 0 reset wn
 xint2 i1p i1n sum2p sum2n qp qn vcm vrefn p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b vddd 0 int2_net
 xota2 sum2p sum2n qn qp cmfb2 cmfb2 reference2 vcm vbp vbn p1 p1_b p2 p2_b vdda 0 ota2
 
-* quantizer on Q
-xladder vrefp vrefn t8 t10 t12 t14 t16 t18 t20 0 ladder
-xcompare0 qp qn t8 t20 latch raw0 vddd 0 comparator
-xcompare1 qp qn t10 t18 latch raw1 vddd 0 comparator
-xcompare2 qp qn t12 t16 latch raw2 vddd 0 comparator
-xcompare3 qp qn t14 t14 latch raw3 vddd 0 comparator
-xcompare4 qp qn t16 t12 latch raw4 vddd 0 comparator
-xcompare5 qp qn t18 t10 latch raw5 vddd 0 comparator
-xcompare6 qp qn t20 t8 latch raw6 vddd 0 comparator
+.include loop_quantizer.spice
 
 * wire estimates of the modulator
 cwire_i1p i1p 0 30f
