@@ -67,7 +67,7 @@ The datasheet gives every row at each corner, the model and its parameters, the 
 
 ## Cost
 
-Every figure above comes from CI run 15 below. Each run is `.ci/run` on a clean clone with an empty HOME on this 8-core machine, with `shared` beside the clone and `CI=true`, timed by `/usr/bin/time -v` (CPU is user plus sys). Runs 14 and 15 were held to two of the eight cores by `taskset -c 0,1`, so `nproc` and every tool saw a 2-core machine, while the other six cores were nearly idle. Runs 13 and 14 gave every figure of the three configurations alike to the last digit. Runs 1 to 8 were made on the trees before the repairs of the second stage, runs 9 to 12 on the repaired design before the reset synchroniser, and runs 13 and 14 before int2_net was drawn at a quarter of its area. Runs 6, 8, 11 and 12 are kept below, and the others stay in the history of this file.
+Every figure above comes from CI run 15 below, and CI run 16 on the final tree gave every figure of the three configurations again to the last digit. Each run is `.ci/run` on a clean clone with an empty HOME on this 8-core machine, with `shared` beside the clone and `CI=true`, timed by `/usr/bin/time -v` (CPU is user plus sys). Runs 14 and 15 were held to two of the eight cores by `taskset -c 0,1`, so `nproc` and every tool saw a 2-core machine, while the other six cores were nearly idle. Runs 13 and 14 gave every figure of the three configurations alike to the last digit. Runs 1 to 8 were made on the trees before the repairs of the second stage, runs 9 to 12 on the repaired design before the reset synchroniser, and runs 13 and 14 before int2_net was drawn at a quarter of its area. Runs 6, 8, 11 and 12 are kept below, and the others stay in the history of this file.
 
 | Run | Tree | Cores | Wall time | CPU (core-minutes) | Cost of one modulator cycle (s of one core) |
 |---|---|---|---|---|---|
@@ -77,9 +77,10 @@ Every figure above comes from CI run 15 below. Each run is `.ci/run` on a clean 
 | 12 | the repaired design as it landed | 8 | 19 min 42 s | 114.4 | |
 | 13 | the tree with the reset synchroniser, before the documents | 8 | 40 min 2 s | 260.5 | tt 6.8 to 7.9, ss_hot 6.8, ss_cold 7.6 to 7.9, ff_cold 8.6 to 9.4 |
 | 14 | the same tree | 2 | 79 min 21 s | 154.7 | tt 4.6 to 5.2, ss_hot 4.0 to 4.3, ss_cold 4.1 to 4.4, ff_cold 4.5 to 4.7 |
-| 15 | this tree's circuits, benches and tests, with the settling bench on the second integrator, before the documents | 2 | 92 min 38 s | 180.4 | tt 4.5 to 4.8, ss_hot 3.9 to 4.1, ss_cold 4.9 to 5.4, ff_cold 5.0 to 5.3 |
+| 15 | this tree's circuits, with the settling bench on the second integrator, before the documents | 2 | 92 min 38 s | 180.4 | tt 4.5 to 4.8, ss_hot 3.9 to 4.1, ss_cold 4.9 to 5.4, ff_cold 5.0 to 5.3 |
+| 16 | this tree, with the documents and the settling bench's quantizer taken from `loop_quantizer.spice` | 8 | 37 min 24 s | 238.4 | tt 6.4 to 6.9, ss_hot 5.7 to 5.9, ss_cold 6.4 to 6.6, ff_cold 7.0 to 7.3 |
 
-The budget is 210 core-minutes, and at most 115 minutes on a 2-core machine, whose CI limit is 120 minutes. Run 15 measures the 2-core case directly: 92 min 38 s and 180.4 core-minutes, against 79 min 21 s and 154.7 core-minutes for run 14 on the tree before. The settling bench accounts for about 17 of the 26 further core-minutes (below), and the DC runs at ss_cold and ff_cold cost 10 to 20% more a cycle than in run 14. Run 13 used 260.5 core-minutes on eight cores, over the budget, because on this machine a simulation costs more CPU the more of them run at once. The same 16-cycle run of the modulator at tt cost 5.54 s of one core a cycle alone and 6.4 to 9.0 s with eight copies running together, and the clocked int2_net block run cost 37 to 71 s in run 13 against 25 to 50 s in run 14. Run 11 was made on another day, when eight runs at once cost 3.4 to 4.1 s a cycle. The synchroniser itself changed the cost of a cycle by about 5% (8.03 s against 8.45 s for a 16-cycle run at tt on the trees before and after it, run side by side while CI run 13 shared the machine), which lies within the spread of those measurements.
+The budget is 210 core-minutes, and at most 115 minutes on a 2-core machine, whose CI limit is 120 minutes. Run 15 measures the 2-core case directly: 92 min 38 s and 180.4 core-minutes, against 79 min 21 s and 154.7 core-minutes for run 14 on the tree before. The settling bench accounts for about 17 of the 26 further core-minutes (below), and the DC runs at ss_cold and ff_cold cost 10 to 20% more a cycle than in run 14. Runs 13 and 16 used 260.5 and 238.4 core-minutes on eight cores, over the budget, because on this machine a simulation costs more CPU the more of them run at once. The same 16-cycle run of the modulator at tt cost 5.54 s of one core a cycle alone and 6.4 to 9.0 s with eight copies running together, and the clocked int2_net block run cost 37 to 71 s in run 13 against 25 to 50 s in run 14. Run 11 was made on another day, when eight runs at once cost 3.4 to 4.1 s a cycle. The synchroniser itself changed the cost of a cycle by about 5% (8.03 s against 8.45 s for a 16-cycle run at tt on the trees before and after it, run side by side while CI run 13 shared the machine), which lies within the spread of those measurements.
 
 The CPU of the new and changed benches, user plus sys of one core:
 
